@@ -1,0 +1,49 @@
+CORNER ?= tt
+MODE ?= fast
+BENCH ?= func
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+VENV := build/venv
+export PDK_ROOT
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# a process name (ss) selects every corner of that process
+CORNERS := $(shell sed -n 's/^name = "\(\($(CORNER)\)\(_[a-z]*\)\?\)"$$/\1/p' signoff/righolt.limits.toml)
+# only decks that use {fast} take the range
+RANGE = $(if $(shell grep -l '{fast' benches/$(BENCH).sp 2>/dev/null),--at fast=$(FAST_AT))
+FAST_AT := $(if $(filter fast,$(MODE)),1,$(if $(filter slow,$(MODE)),0,$(error MODE must be fast or slow)))
+
+.PHONY: sim test unit rtl setup clean
+
+sim: setup rtl
+	@test -n "$(CORNERS)" || { echo "no corner named $(CORNER)"; exit 1; }
+	@for corner in $(CORNERS); do \
+	    signoff sim signoff/righolt.toml $(BENCH) --corner $$corner $(RANGE) || exit 1; \
+	done
+
+test: unit rtl
+	@for config in $(CONFIGS); do \
+	    signoff run $$config || exit 1; \
+	done
+
+unit: setup
+	python3 -m pytest -q tests
+
+rtl: build/rtl/righolt_seq.spice
+
+build/rtl/righolt_seq.v: rtl/righolt_seq.sv rtl/synth.tcl
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
+
+build/rtl/righolt_seq.spice: build/rtl/righolt_seq.v scripts/seq_spice.py
+	python3 scripts/seq_spice.py $< $@
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,165 @@
+* righolt loop: tracking and common-mode loop gain in every load state
+.include ../circuits/righolt.spice
+.include fixture.spice
+
+* The analog blocks wired as in righolt_analog, with the sequencer's settled
+* outputs (FGRST low, INSEL high) driven by the bench. One copy breaks the
+* tracking loop at the feedback plates, the other the common-mode loop at CMC.
+* A DC operating point cannot represent gates that only hold charge, so each
+* floating gate gets 1 Gohm to VFG and 3 Gohm from its plate, in the ratio of
+* its capacitors; they set the DC point and vanish above 1 kHz.
+.subckt righolt_loopcut INP INN VCM IBIAS CLK FAST HX VDD INJP INJN INJC OUTP OUTN params: ld=1e6 cd=1 lc=1e6 cc=1
+Xbias IBIAS FAST 0 VBN VFG VDD 0 righolt_bias
+Xfgate INP INN FBP FBN VCM VFG 0 VDD FG1P FG1N FG2P FG2N FGCM FGREF VDD 0 righolt_fgate
+Xstage1 FG1P FG1N FG2P FG2N VBN A B Y VDD 0 righolt_stage1
+Xstage2 A B Y PHI PHINO VDD CMCI VBN OUTP OUTN VDD 0 righolt_stage2
+Xcmfb FGCM FGREF VBN VDD OUTP OUTN CMC VDD 0 righolt_cmfb
+Xclkgen CLK 0 PHI PHIB PHINO PHINOB HOLD CLKQ VDD 0 righolt_clkgen
+Cw_outp OUTP 0 30f
+Cw_outn OUTN 0 30f
+Cw_a A 0 10f
+Cw_b B 0 10f
+Cw_cmc CMC 0 10f
+
+Lbp OUTP FBP {ld}
+Lbn OUTN FBN {ld}
+Cip FBP INJP {cd}
+Cin FBN INJN {cd}
+Lcm CMC CMCI {lc}
+Ccm CMCI INJC {cc}
+
+Rg1p FG1P VFG 1g
+Rg1n FG1N VFG 1g
+Rg2p FG2P VFG 1g
+Rg2n FG2N VFG 1g
+Rgcm FGCM VFG 1g
+Rgrf FGREF VFG 1g
+Rp1p INP FG1P 3g
+Rp1n INN FG1N 3g
+Rp2p FBN FG2P 3g
+Rp2n FBP FG2N 3g
+Rpcp FBP FGCM 2g
+Rpcn FBN FGCM 2g
+Rprf VCM FGREF 1g
+
+Xload OUTP OUTN CAPP CAPN HX VDD 0 righolt_nextstage
+.ends righolt_loopcut
+
+Vdd VDD 0 {vdd}
+Vref VREF 0 {vdd}
+Vcm VCMS 0 0.9
+* state selectors: 1 tracks or closes the next stage's switch
+Vcsel CSEL 0 1
+Vhsel HSEL 0 0
+Bclk CLKS 0 v = v(vdd)*v(csel)
+Bhx HX 0 v = v(vdd)*v(hsel)
+Vfast FASTS 0 {fast*vdd}
+Vin INS 0 0.9
+Vinjp INJP 0 dc 0 ac 0.5
+Vinjn INJN 0 dc 0 ac -0.5
+Vinjc INJC 0 dc 0 ac 1
+
+* tracking loop broken
+Ib1 VREF IB1 10u
+Rb1 VREF IB1 10meg
+Rcm1 VCMS VCM1 1k
+Rclk1 CLKS CLK1 50
+Rfs1 FASTS FAST1 50
+Ri1p INS INP1 50
+Ri1n INS INN1 50
+Xdiff INP1 INN1 VCM1 IB1 CLK1 FAST1 HX VDD INJP INJN 0 OP1 ON1 righolt_loopcut ld=1e6 cd=1 lc=1n cc=1e-18
+
+* whole loop for the hold state: a DC point cannot hold GP at its tracked
+* value, so the common-mode loop in hold is judged from a transient step
+Vclk3 CK3 0 pulse({vdd} 0 1u 0.2n 0.2n 10u 20u)
+Vhx3 HX3 0 {vdd}
+Ib3 VREF IB3 10u
+Rb3 VREF IB3 10meg
+Rcm3 VCMS VCM3 1k
+Rclk3 CK3 CLK3 50
+Rfs3 FASTS FAST3 50
+Ri3p INS INP3 50
+Ri3n INS INN3 50
+Ikp OP3 0 pulse(0 10u 1.5u 1n 1n 10u 20u)
+Ikn ON3 0 pulse(0 10u 1.5u 1n 1n 10u 20u)
+Xhold INP3 INN3 VCM3 IB3 CLK3 FAST3 HX3 VDD 0 0 0 OP3 ON3 righolt_loopcut ld=1n cd=1e-18 lc=1n cc=1e-18
+
+* common-mode loop broken
+Ib2 VREF IB2 10u
+Rb2 VREF IB2 10meg
+Rcm2 VCMS VCM2 1k
+Rclk2 CLKS CLK2 50
+Rfs2 FASTS FAST2 50
+Ri2p INS INP2 50
+Ri2n INS INN2 50
+Xcm INP2 INN2 VCM2 IB2 CLK2 FAST2 HX VDD 0 0 INJC OP2 ON2 righolt_loopcut ld=1n cd=1e-18 lc=1e6 cc=1
+
+.control
+set num_threads=1
+
+* track, next stage open
+ac dec 40 1k 10g
+let t = -(v(op1)-v(on1))/(v(xdiff.fbp)-v(xdiff.fbn))
+let tc = -v(xcm.cmc)/v(xcm.cmci)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let tcdb = db(tc)
+let tcph = 180/pi*cph(tc)
+meas ac fu when tdb=0 fall=1
+meas ac ph find tph when tdb=0 fall=1
+meas ac fc when tcdb=0 fall=1
+meas ac phc find tcph when tcdb=0 fall=1
+let pm = 180-abs(ph-360*floor((ph+180)/360))
+let cpm = 180-abs(phc-360*floor((phc+180)/360))
+echo "pm_track_open_deg = $&pm"
+echo "pm_deg = $&pm"
+echo "cm_pm_track_open_deg = $&cpm"
+echo "cm_pm_deg = $&cpm"
+
+* track, next stage closed
+alter vhsel dc = 1
+ac dec 40 1k 10g
+let t = -(v(op1)-v(on1))/(v(xdiff.fbp)-v(xdiff.fbn))
+let tc = -v(xcm.cmc)/v(xcm.cmci)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let tcdb = db(tc)
+let tcph = 180/pi*cph(tc)
+meas ac fu when tdb=0 fall=1
+meas ac ph find tph when tdb=0 fall=1
+meas ac fc when tcdb=0 fall=1
+meas ac phc find tcph when tcdb=0 fall=1
+let pm = 180-abs(ph-360*floor((ph+180)/360))
+let cpm = 180-abs(phc-360*floor((phc+180)/360))
+echo "pm_track_closed_deg = $&pm"
+echo "pm_deg = $&pm"
+echo "cm_pm_track_closed_deg = $&cpm"
+echo "cm_pm_deg = $&cpm"
+
+* hold: a 10 uA common-mode step in each output 0.5 us into a long hold;
+* the margin is estimated from the overshoot of a second-order response
+alter @l.xdiff.lbp[inductance] = 1e-9
+alter @l.xdiff.lbn[inductance] = 1e-9
+alter @c.xdiff.cip[capacitance] = 1e-18
+alter @c.xdiff.cin[capacitance] = 1e-18
+alter @l.xcm.lcm[inductance] = 1e-9
+alter @c.xcm.ccm[capacitance] = 1e-18
+tran 1n 3u
+let cm = (v(op3)+v(on3))/2
+meas tran cmbase find cm at=1.49u
+meas tran cmend find cm at=2.95u
+meas tran cmpeak max cm from=1.5u to=2.95u
+meas tran cmtrough min cm from=1.5u to=2.95u
+let step = cmend-cmbase
+let ovp = (cmpeak-cmend)/step
+let ovn = (cmtrough-cmend)/step
+let over = (ovp+ovn+abs(ovp-ovn))/2
+let over = (over+1e-3+abs(over-1e-3))/2
+let zeta = -ln(over)/sqrt(pi^2+ln(over)^2)
+let cpm = 180/pi*atan(2*zeta/sqrt(sqrt(1+4*zeta^4)-2*zeta^2))
+let step_mv = step*1000
+echo "cm_hold_step_mv = $&step_mv"
+echo "cm_pm_hold_deg = $&cpm"
+echo "cm_pm_deg = $&cpm"
+.endc
+.end

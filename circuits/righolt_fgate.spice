@@ -1,0 +1,99 @@
+* righolt_fgate
+.subckt righolt_fgate INP INN OUTP OUTN VCM VFG FGRST INSEL FG1P FG1N FG2P FG2N FGCM FGREF VDD VSS
+
+* control inverters
+Xrsp FGRSTB FGRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xrsn FGRSTB FGRST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xisp INSELB INSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xisn INSELB INSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* plate switches: pin on INSEL, VCM otherwise; low-Vt so mid-supply passes
+Xsip PLIP INP INSEL INSELB VDD VSS righolt_fgate_tg
+Xsic PLIP VCM INSELB INSEL VDD VSS righolt_fgate_tg
+Xsin PLIN INN INSEL INSELB VDD VSS righolt_fgate_tg
+Xsnc PLIN VCM INSELB INSEL VDD VSS righolt_fgate_tg
+Xsop PLOP OUTP INSEL INSELB VDD VSS righolt_fgate_tg
+Xsoc PLOP VCM INSELB INSEL VDD VSS righolt_fgate_tg
+Xson PLON OUTN INSEL INSELB VDD VSS righolt_fgate_tg
+Xsnn PLON VCM INSELB INSEL VDD VSS righolt_fgate_tg
+
+* pair dividers, k = 0.25 / (0.25 + 0.45 + gate) near 0.25
+Xc1p PLIP FG1P sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+Xf1p FG1P VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+Xc1n PLIN FG1N sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+Xf1n FG1N VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+* feedback gates cross over: FG2P from OUTN, FG2N from OUTP
+Xc2p PLON FG2P sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+Xf2p FG2P VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+Xc2n PLOP FG2N sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+Xf2n FG2N VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+
+* common-mode sense and its dummy on VCM, k near 0.2
+Xcmp PLOP FGCM sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+Xcmn PLON FGCM sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+Xfcm FGCM VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+Xrfp VCM FGREF sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+Xrfn VCM FGREF sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+Xfrf FGREF VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+
+* reset to VFG; low-Vt because VFG is too close to a pfet threshold below VDD
+Xr1p FG1P FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xr1n FG1N FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xr2p FG2P FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xr2n FG2N FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrcm FGCM FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrrf FGREF FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pseudo-resistors: one unit to VFG and three from the plate keep the
+* divider's ratio at DC, so the loop still has feedback there
+Xp1pv FG1P VFG righolt_fgate_pr
+Xp1pa PLIP P1PA righolt_fgate_pr
+Xp1pb P1PA P1PB righolt_fgate_pr
+Xp1pc P1PB FG1P righolt_fgate_pr
+Xp1nv FG1N VFG righolt_fgate_pr
+Xp1na PLIN P1NA righolt_fgate_pr
+Xp1nb P1NA P1NB righolt_fgate_pr
+Xp1nc P1NB FG1N righolt_fgate_pr
+Xp2pv FG2P VFG righolt_fgate_pr
+Xp2pa PLON P2PA righolt_fgate_pr
+Xp2pb P2PA P2PB righolt_fgate_pr
+Xp2pc P2PB FG2P righolt_fgate_pr
+Xp2nv FG2N VFG righolt_fgate_pr
+Xp2na PLOP P2NA righolt_fgate_pr
+Xp2nb P2NA P2NB righolt_fgate_pr
+Xp2nc P2NB FG2N righolt_fgate_pr
+Xpcmv FGCM VFG righolt_fgate_pr
+Xpcpa PLOP PCPA righolt_fgate_pr
+Xpcpb PCPA FGCM righolt_fgate_pr
+Xpcna PLON PCNA righolt_fgate_pr
+Xpcnb PCNA FGCM righolt_fgate_pr
+Xprfv FGREF VFG righolt_fgate_pr
+Xprpa VCM PRPA righolt_fgate_pr
+Xprpb PRPA FGREF righolt_fgate_pr
+Xprna VCM PRNA righolt_fgate_pr
+Xprnb PRNA FGREF righolt_fgate_pr
+
+* estimated wiring
+Cw_fg1p FG1P VSS 5f
+Cw_fg1n FG1N VSS 5f
+Cw_fg2p FG2P VSS 5f
+Cw_fg2n FG2N VSS 5f
+Cw_fgcm FGCM VSS 5f
+Cw_fgref FGREF VSS 5f
+Cw_plip PLIP VSS 10f
+Cw_plin PLIN VSS 10f
+Cw_plop PLOP VSS 10f
+Cw_plon PLON VSS 10f
+.ends righolt_fgate
+
+* transmission gate, on while EN is high
+.subckt righolt_fgate_tg X Y EN ENB VDD VSS
+Xn X EN Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xp X ENB Y VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends righolt_fgate_tg
+
+* pseudo-resistor: two diode-connected pfets back to back
+.subckt righolt_fgate_pr X Y
+Xa M M X X sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xb M M Y Y sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends righolt_fgate_pr

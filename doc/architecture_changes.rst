@@ -1,0 +1,63 @@
+Changes to the architecture
+===========================
+
+The first transistor circuit follows the block plan, with the changes below.
+Each was made because the planned form failed in simulation. The failures are
+described in the design failures document.
+
+Output stage (righolt_stage2)
+-----------------------------
+
+The plan drives M9/M10 from CMC alone and does not boost the sink. In the
+circuit each sink is split:
+
+* M9b/M10b (nfet_01v8, W 48, L 1) mirror a tail device from VBN, about
+  240 uA in the fast range. Each gate is also coupled to its own side's GP
+  (or GN) through Cb of 1 pF, and returns to VBN through Rb (about 5 kohm),
+  so it follows GP for about 6 ns. While HLD is high (hold, and all of
+  wake-up) a switch holds the gate on VBN.
+* M9a/M10a (nfet_01v8, W 4, L 1) are driven by CMC and carry the remaining
+  current, about 40 uA at 0.9 V gate voltage, so the common-mode loop trims
+  rather than sets the sink current.
+
+The stage has an INSEL input. While INSEL is low both switch pairs are
+closed (A, B, Y, GP and GN joined). Otherwise S1/S2 follow PHI and S3/S4
+follow PHINO as planned.
+
+Common-mode feedback (righolt_cmfb)
+-----------------------------------
+
+The sense pair's tail is biased from VBN (1 uA per side in the fast range,
+a quarter of that in the slow range) instead of a separate VBCM. CMC carries
+6 pF in series with about 17 kohm to VSS. While INSEL is low both outputs are
+tied to CMC (so M9a/M10a run as diodes against M7/M8), and the 17 kohm is
+bypassed, so CMC holds the balancing voltage when the plates return to the
+pins. This replaces the planned replica bias of CMC.
+
+First stage (righolt_stage1)
+----------------------------
+
+A 5 pF capacitor from Y to VDD damps a common-mode resonance near 2.5 MHz
+between Y and the outputs.
+
+Floating gates (righolt_fgate)
+------------------------------
+
+Each gate has a second pseudo-resistor chain from its own plate, three units
+against one unit to VFG (two units from each plate for the common-mode sense
+and reference gates), so the dividers keep their ratio at DC and the loops
+keep feedback at DC. The reset switches are pfet_01v8_lvt. The plate switches
+are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt.
+
+Bias (righolt_bias)
+-------------------
+
+The VBCM output is gone. The VFG replica runs at 120 uA, independent of
+FAST. Its ports are IBIAS, FAST, PD, VBN, VFG, VDD and VSS.
+
+Clock generator (righolt_clkgen)
+--------------------------------
+
+PHI rises only after the HOLD pin, with its load, has fallen below
+mid-supply, plus a delay of about 0.3 ns for the next stage's switch. The
+maximum HOLD load is 100 fF.

@@ -1,0 +1,160 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from righolt import measure
+
+SFDR_POINTS = 64
+
+
+class Failure(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise Failure(message)
+
+
+def read_table(path):
+    try:
+        with open(path) as file:
+            lines = [(number, line.split()) for number, line in enumerate(file, 1) if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise Failure(f"cannot read {path}: {error}")
+    if not lines or lines[0][1][0] != "time":
+        raise Failure(f"{path}: header does not start with time")
+    names = lines[0][1]
+    if len(set(names)) != len(names):
+        raise Failure(f"{path}: repeated column name in the header")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise Failure(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise Failure(f"{path}:{number}: not a number")
+    data = np.array(rows).reshape(-1, len(names))
+    if len(data) < 2:
+        raise Failure(f"{path}: fewer than 2 rows")
+    if not np.all(np.isfinite(data)):
+        raise Failure(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise Failure(f"{path}: time runs backwards")
+    return dict(zip(names, data.T))
+
+
+def columns(table, *names):
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise Failure(f"missing column {', '.join(missing)}")
+    return [table[name] for name in names]
+
+
+def supply(args):
+    text = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise Failure("no supply voltage (--vdd or SIGNOFF_VDD)")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise Failure(f"supply voltage {text!r} is not a number")
+    if not vdd > 0:
+        raise Failure(f"supply voltage {vdd} is not positive")
+    return vdd
+
+
+def samples_of(table, vdd, with_level=False):
+    t, cap, hold, ready = columns(table, "time", "cap", "hold", "ready")
+    ind = columns(table, "ind")[0] if with_level else None
+    return measure.held_samples(t, cap, hold, ready, vdd, ind)
+
+
+def sfdr(table, args):
+    values = measure.ready_values(samples_of(table, supply(args)))
+    if len(values) < SFDR_POINTS:
+        raise Failure(f"{len(values)} ready samples, {SFDR_POINTS} needed")
+    return [("sfdr_dbc", measure.sfdr_dbc(values[-SFDR_POINTS:], args.bin))]
+
+
+def step(table, args):
+    vdd = supply(args)
+    t, outd, phi = columns(table, "time", "outd", "phi")
+    samples = samples_of(table, vdd)
+
+    rises = measure.edges(t, phi, vdd / 2, "rise")
+    rises = rises[rises > args.after]
+    if len(rises) == 0:
+        raise Failure(f"no rising edge of phi after {args.after} s")
+    t0 = rises[0]
+    falls = measure.edges(t, phi, vdd / 2, "fall")
+    falls = falls[falls > t0]
+    if len(falls) == 0:
+        raise Failure(f"track phase from {t0} s does not end")
+    t1 = falls[0]
+    later = [s for s in samples if s.time > t1]
+    if not later:
+        raise Failure(f"no held sample after {t1} s")
+
+    value, settled = measure.settle_ns(t, outd, t0, t1, later[0].value)
+    if not settled:
+        print(f"note: output still outside the band at the end of tracking ({t1} s)", file=sys.stderr)
+    return [("settle_ns", value), ("settled", int(settled))]
+
+
+def wake(table, args):
+    if args.release is None:
+        raise Failure("wake needs --release")
+    t, outcm = columns(table, "time", "outcm")
+    samples = samples_of(table, supply(args))
+    return [
+        ("wake_ns", measure.wake_ns(samples, args.release)),
+        ("ready_bad_samples", measure.ready_bad(samples)),
+        ("cm_error_mv", measure.cm_error_mv(t, outcm, samples, args.vcm)),
+    ]
+
+
+def func(table, args):
+    error, count = measure.func_error(samples_of(table, supply(args), with_level=True))
+    return [("error_mv", error), ("samples", count)]
+
+
+def offset(table, args):
+    return [("offset_mv", measure.offset_mv(samples_of(table, supply(args))))]
+
+
+BENCHES = {"sfdr": sfdr, "step": step, "wake": wake, "func": func, "offset": offset}
+
+
+def parse(argv):
+    parser = Parser(prog="python3 -m righolt.post")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--data", default="run.dat")
+    parser.add_argument("--vdd")
+    parser.add_argument("--after", type=float, default=0.0)
+    parser.add_argument("--release", type=float)
+    parser.add_argument("--vcm", type=float, default=0.9)
+    parser.add_argument("--bin", type=int)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    try:
+        args = parse(argv)
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
+        figures = BENCHES[args.bench](read_table(path), args)
+    except (Failure, ValueError) as error:
+        print(f"righolt.post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

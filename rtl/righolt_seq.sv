@@ -1,0 +1,41 @@
+module righolt_seq (
+  input  logic clkq,
+  input  logic pd,
+  input  logic fast,
+  output logic fgrst,
+  output logic insel,
+  output logic ready
+);
+
+  logic [1:0] release_sync;
+  logic [1:0] fast_sync;
+  logic       fast_stored;
+  // thermometer code, bit 0 ends fgrst, bit 1 raises insel and bit 3 raises ready
+  logic [3:0] phase;
+  logic       rerun;
+
+  assign rerun = phase[0] & (fast_sync[1] ^ fast_stored);
+
+  always_ff @(posedge clkq or posedge pd) begin
+    if (pd) begin
+      release_sync <= '0;
+      fast_sync    <= '0;
+      fast_stored  <= 1'b0;
+      phase        <= '0;
+    end else begin
+      release_sync <= {release_sync[0], 1'b1};
+      fast_sync    <= {fast_sync[0], fast};
+      // the stored value can follow every edge, because any difference
+      // after fgrst has fallen also clears phase
+      fast_stored  <= fast_sync[1];
+      phase        <= rerun ? '0 : {phase[2:0], release_sync[1]};
+    end
+  end
+
+  assign fgrst = ~phase[0];
+  assign insel = phase[1];
+
+  // the raw pin drops ready at once, ahead of the synchroniser
+  assign ready = phase[3] & (fast == fast_stored);
+
+endmodule

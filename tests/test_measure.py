@@ -1,0 +1,243 @@
+import numpy as np
+import pytest
+
+from righolt.measure import (
+    Sample,
+    cm_error_mv,
+    edges,
+    func_error,
+    held_samples,
+    offset_mv,
+    ready_bad,
+    settle_ns,
+    sfdr_dbc,
+    wake_ns,
+)
+
+NS = 1e-9
+VDD = 1.8
+
+
+def pwl(t, points):
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def irregular_grid(end, count=4000, points=()):
+    rng = np.random.default_rng(1)
+    return np.unique(np.concatenate([[0.0, end], points, rng.uniform(0, end, count)]))
+
+
+def tone(amplitude, bin, n=64, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * bin * np.arange(n) / n + phase)
+
+
+# edges
+
+def test_edges_interpolate_on_irregular_steps():
+    t = np.array([0.0, 1.0, 3.0, 4.0, 7.0])
+    x = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert edges(t, x, 0.5, "rise") == pytest.approx([0.25, 3.25])
+    assert edges(t, x, 0.5, "fall") == pytest.approx([2.5, 6.25])
+
+
+def test_edges_reject_unknown_direction():
+    with pytest.raises(ValueError):
+        edges(np.arange(3.0), np.arange(3.0), 1.0, "up")
+
+
+# held samples
+
+def held_bench():
+    # hold starts high, so its first fall has no rise before it. Ready
+    # changes within 2 ns after the second and third falls.
+    t = np.unique(np.concatenate([irregular_grid(100 * NS), np.arange(0, 100.5, 0.5) * NS]))
+    hold = pwl(t, [(0, VDD), (4.9 * NS, VDD), (5.1 * NS, 0), (9.9 * NS, 0), (10.1 * NS, VDD),
+                   (19.9 * NS, VDD), (20.1 * NS, 0), (39.9 * NS, 0), (40.1 * NS, VDD), (49.9 * NS, VDD),
+                   (50.1 * NS, 0), (69.9 * NS, 0), (70.1 * NS, VDD), (79.9 * NS, VDD), (80.1 * NS, 0),
+                   (94.9 * NS, 0), (95.1 * NS, VDD), (98.9 * NS, VDD), (99.1 * NS, 0), (100 * NS, 0)])
+    ready = pwl(t, [(0, 0), (21 * NS, 0), (21.2 * NS, VDD), (51 * NS, VDD), (51.2 * NS, 0), (100 * NS, 0)])
+    cap = 1e7 * t
+    ind = 0.5 - 2e7 * t
+    return t, cap, hold, ready, ind
+
+
+def test_held_value_is_cap_1ns_before_hold_falls():
+    t, cap, hold, ready, ind = held_bench()
+    samples = held_samples(t, cap, hold, ready, VDD, ind)
+    assert [s.time / NS for s in samples] == pytest.approx([5, 20, 50, 80, 99])
+    assert [s.value for s in samples] == pytest.approx([0.04, 0.19, 0.49, 0.79, 0.98])
+    assert [s.ready for s in samples] == [False, False, True, False, False]
+
+
+def test_fall_too_early_to_read_has_no_sample():
+    t, cap, hold, ready, ind = held_bench()
+    late = t >= 4.5 * NS
+    samples = held_samples(t[late], cap[late], hold[late], ready[late], VDD, ind[late])
+    assert [s.time / NS for s in samples] == pytest.approx([20, 50, 80, 99])
+
+
+def test_sample_level_is_input_at_the_rise_before():
+    t, cap, hold, ready, ind = held_bench()
+    samples = held_samples(t, cap, hold, ready, VDD, ind)
+    assert np.isnan(samples[0].level)
+    assert [s.level for s in samples[1:]] == pytest.approx([0.3, -0.3, -0.9, -1.4])
+
+
+def test_samples_without_input_have_no_level():
+    t, cap, hold, ready, _ = held_bench()
+    assert all(np.isnan(s.level) for s in held_samples(t, cap, hold, ready, VDD))
+
+
+# sfdr
+
+def test_sfdr_third_harmonic_at_70_dbc():
+    x = tone(0.8, 7) + tone(0.8 * 10 ** (-70 / 20), 21, phase=1.1)
+    assert sfdr_dbc(x) == pytest.approx(70.0, abs=0.1)
+    assert sfdr_dbc(x + 0.3) == pytest.approx(70.0, abs=0.1)
+    assert sfdr_dbc(x, bin=7) == pytest.approx(70.0, abs=0.1)
+
+
+def test_sfdr_takes_the_largest_spur_in_either_order():
+    for low, high in [(14, 21), (21, 14)]:
+        x = tone(0.8, 7) + tone(0.8 * 10 ** (-70 / 20), low) + tone(0.8 * 10 ** (-75 / 20), high)
+        assert sfdr_dbc(x) == pytest.approx(70.0, abs=0.1)
+
+
+def test_sfdr_nyquist_spur_counts_once():
+    n = np.arange(64)
+    x = tone(0.8, 7) + 0.8 / np.sqrt(2) * 10 ** (-70 / 20) * (-1.0) ** n
+    assert sfdr_dbc(x) == pytest.approx(70.0, abs=0.1)
+
+
+def test_sfdr_given_bin_is_the_fundamental():
+    x = tone(0.8, 7) + tone(0.8 * 10 ** (-70 / 20), 21)
+    assert sfdr_dbc(x, bin=21) == pytest.approx(-70.0, abs=0.1)
+
+
+def test_sfdr_rejects_short_or_non_finite_records():
+    with pytest.raises(ValueError):
+        sfdr_dbc(tone(0.8, 1, n=7))
+    x = tone(0.8, 7)
+    x[10] = np.nan
+    with pytest.raises(ValueError):
+        sfdr_dbc(x)
+    with pytest.raises(ValueError):
+        sfdr_dbc(tone(0.8, 7), bin=33)
+
+
+# settling
+
+def test_settle_of_an_exponential_from_either_side():
+    t = irregular_grid(100 * NS, 6000)
+    tau = 4 * NS
+    for sign in (1, -1):
+        outd = 0.2 + sign * 1.0 * np.exp(-np.clip(t - 10 * NS, 0, None) / tau)
+        value, settled = settle_ns(t, outd, 10 * NS, 60 * NS, 0.2)
+        assert value == pytest.approx(4 * np.log(1000), abs=0.05)
+        assert settled
+
+
+def test_settle_takes_the_last_excursion():
+    t = irregular_grid(100 * NS)
+    for first, second in [(0.02, 0.003), (0.003, 0.02)]:
+        outd = pwl(t, [(0, 0.5), (10 * NS, 0.21), (15 * NS, 0.2), (25 * NS, 0.2 + first), (30 * NS, 0.2),
+                       (40 * NS, 0.2), (45 * NS, 0.2 - second), (50 * NS, 0.2), (70 * NS, 0.2),
+                       (75 * NS, 0.3), (80 * NS, 0.2)])
+        value, settled = settle_ns(t, outd, 10 * NS, 60 * NS, 0.2)
+        assert value == pytest.approx(45 + 5 * (1 - 0.001 / second) - 10, abs=1e-6)
+        assert settled
+
+
+def test_settle_outside_at_the_end_of_tracking():
+    t = irregular_grid(100 * NS)
+    outd = pwl(t, [(0, 0.5), (10 * NS, 0.5), (90 * NS, 0.2)])
+    assert settle_ns(t, outd, 10 * NS, 60 * NS, 0.2) == (pytest.approx(50.0), False)
+
+
+def test_settle_never_outside():
+    t = irregular_grid(100 * NS)
+    outd = pwl(t, [(0, 0.5), (5 * NS, 0.2), (70 * NS, 0.2), (75 * NS, 0.5)])
+    assert settle_ns(t, outd, 10 * NS, 60 * NS, 0.2) == (0.0, True)
+
+
+# wake
+
+def samples(values, ready, start=150 * NS, period=100 * NS):
+    return [Sample(start + k * period, v, r, np.nan) for k, (v, r) in enumerate(zip(values, ready))]
+
+
+def test_wake_at_first_ready_sample_after_the_last_bad_one():
+    record = samples([0.3, 0.42, 0.4985, 0.5004, 0.5, 0.4995], [0, 0, 1, 1, 1, 1])
+    assert wake_ns(record, 100 * NS) == pytest.approx(350.0)
+    assert ready_bad(record) == 1
+
+
+def test_wake_ignores_an_early_pass_in_either_order():
+    for first, second in [(0.6, 0.495), (0.495, 0.6)]:
+        record = samples([0.5, first, 0.5, second, 0.5, 0.5], [1] * 6)
+        assert wake_ns(record, 100 * NS) == pytest.approx(450.0)
+        assert ready_bad(record) == 2
+
+
+def test_wake_not_before_ready():
+    record = samples([0.5, 0.5, 0.5, 0.5], [0, 0, 1, 1])
+    assert wake_ns(record, 100 * NS) == pytest.approx(250.0)
+    assert ready_bad(record) == 0
+
+
+def test_wake_counts_a_bad_sample_without_ready():
+    record = samples([0.5, 0.7, 0.5, 0.5], [1, 0, 1, 1])
+    assert wake_ns(record, 100 * NS) == pytest.approx(250.0)
+    assert ready_bad(record) == 0
+
+
+def test_wake_ignores_samples_before_release():
+    record = samples([0.1, 0.5, 0.5, 0.5, 0.5], [1] * 5, start=-150 * NS)
+    assert wake_ns(record, 100 * NS) == pytest.approx(50.0)
+    assert ready_bad(record) == 1
+
+
+def test_wake_fails_without_a_good_ready_sample():
+    with pytest.raises(ValueError):
+        wake_ns(samples([0.5, 0.5], [0, 0]), 100 * NS)
+    with pytest.raises(ValueError):
+        wake_ns(samples([0.5, 0.5, 0.9], [1, 1, 0]), 100 * NS)
+
+
+def test_cm_error_takes_the_largest_ready_deviation():
+    t = irregular_grid(800 * NS, points=np.arange(150, 500, 100) * NS)
+    for first, second in [(0.004, -0.007), (-0.007, 0.004)]:
+        outcm = pwl(t, [(0, 0.9), (150 * NS, 0.95), (250 * NS, 0.9 + first), (350 * NS, 0.9 + second),
+                        (450 * NS, 0.9), (800 * NS, 0.9)])
+        record = samples([0.5] * 4, [0, 1, 1, 1])
+        assert cm_error_mv(t, outcm, record) == pytest.approx(7.0)
+        assert cm_error_mv(t, outcm, record, vcm=0.91) == pytest.approx(17.0)
+
+
+# function and offset
+
+def test_func_error_takes_the_worst_ready_sample():
+    for first, second in [(0.003, -0.006), (-0.006, 0.003)]:
+        record = [
+            Sample(1e-7, 0.2 + first, True, 0.2),
+            Sample(2e-7, -0.6 + second, True, -0.6),
+            Sample(3e-7, 0.62, False, 0.6),
+            Sample(4e-7, 0.25, True, np.nan),
+        ]
+        assert func_error(record) == (pytest.approx(6.0), 2)
+
+
+def test_func_error_needs_a_ready_sample_with_a_level():
+    with pytest.raises(ValueError):
+        func_error([Sample(1e-7, 0.2, False, 0.2), Sample(2e-7, 0.2, True, np.nan)])
+
+
+def test_offset_is_signed_and_skips_the_first_ready_sample():
+    record = samples([0.3, -0.05, -0.0012, -0.0014, -0.0013], [0, 1, 1, 1, 1])
+    assert offset_mv(record) == pytest.approx(-1.3)
+
+
+def test_offset_needs_two_ready_samples():
+    with pytest.raises(ValueError):
+        offset_mv(samples([0.3, -0.05], [0, 1]))

@@ -1,0 +1,207 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+NS = 1e-9
+PERIOD = 100 * NS
+EDGE = 0.5 * NS
+VDD = 1.8
+
+
+def post(*args, directory, vdd="1.8"):
+    env = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
+    env["SIGNOFF_DIR"] = str(directory)
+    if vdd is not None:
+        env["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, "-m", "righolt.post", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    pairs = [line.split(" = ") for line in result.stdout.splitlines()]
+    return {name: float(value) for name, value in pairs}
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def write_run(path, columns):
+    header = " ".join(columns)
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e", header=header, comments="")
+
+
+def clocked(values, levels=None, ready_from=0, cm=None, dense=False):
+    # one sample a period: ind changes at the start, phi tracks from 10 to 50 ns,
+    # hold is high from 60 to 90 ns while cap moves to the new value, and the
+    # value is read at 89 ns
+    count = len(values)
+    levels = np.zeros(count) if levels is None else levels
+    cm = np.zeros(count) if cm is None else cm
+    phi, hold, cap, ind, outcm = [(0, 0)], [(0, 0)], [(0, 0)], [(0, levels[0])], [(0, 0.9)]
+    for k in range(count):
+        start = k * PERIOD
+        phi += [(start + 10 * NS, 0), (start + 10 * NS + EDGE, VDD), (start + 50 * NS, VDD),
+                (start + 50 * NS + EDGE, 0)]
+        hold += [(start + 60 * NS, 0), (start + 60 * NS + EDGE, VDD), (start + 90 * NS, VDD),
+                 (start + 90 * NS + EDGE, 0)]
+        cap += [(start + 60 * NS, cap[-1][1]), (start + 80 * NS, values[k])]
+        ind += [(start, ind[-1][1]), (start + EDGE, levels[k])]
+        outcm += [(start + 85 * NS, 0.9 + cm[k]), (start + 95 * NS, 0.9 + cm[k])]
+    end = count * PERIOD
+    ready = [(0, 0), (ready_from * PERIOD, 0), (ready_from * PERIOD + EDGE, VDD), (end, VDD)]
+
+    rng = np.random.default_rng(3)
+    signals = {"cap": cap, "hold": hold, "ready": ready, "ind": ind, "outcm": outcm, "phi": phi}
+    breaks = [time for points in signals.values() for time, _ in points]
+    step = 0.2 * NS if dense else 5 * NS
+    time = np.unique(np.concatenate([breaks, rng.uniform(0, end, int(end / step)), [end]]))
+    time = time[time <= end]
+    columns = {"time": time}
+    for name, points in signals.items():
+        columns[name] = np.interp(time, *zip(*points))
+    return columns
+
+
+def tone(amplitude, bin, n=64, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * bin * np.arange(n) / n + phase)
+
+
+# figures
+
+def test_sfdr(tmp_path):
+    record = tone(0.8, 7) + tone(0.8 * 10 ** (-70 / 20), 21, phase=1.0)
+    write_run(tmp_path / "run.dat", clocked(np.concatenate([np.full(6, 0.5), record]), ready_from=3))
+    assert figures(post("sfdr", directory=tmp_path))["sfdr_dbc"] == pytest.approx(70.0, abs=0.1)
+    assert figures(post("sfdr", "--bin", "7", directory=tmp_path))["sfdr_dbc"] == pytest.approx(70.0, abs=0.1)
+
+
+def test_sfdr_needs_64_ready_samples(tmp_path):
+    write_run(tmp_path / "run.dat", clocked(np.concatenate([[0.5], tone(0.8, 7)]), ready_from=2))
+    assert_fails(post("sfdr", directory=tmp_path))
+
+
+def test_func(tmp_path):
+    levels = np.array([-0.6, -0.2, 0.2, 0.6] * 2)
+    errors = np.array([50, 1, -2, 3, -4.5, 0.5, 4, -1]) * 1e-3
+    write_run(tmp_path / "run.dat", clocked(levels + errors, levels=levels, ready_from=1))
+    result = figures(post("func", directory=tmp_path))
+    assert result["error_mv"] == pytest.approx(4.5, abs=1e-3)
+    assert result["samples"] == 7
+
+
+def test_offset(tmp_path):
+    values = [-0.05, -0.0012, -0.0014, -0.0013]
+    write_run(tmp_path / "sim.dat", clocked(values))
+    result = figures(post("offset", "--data", "sim.dat", "--vdd", "1.8", directory=tmp_path, vdd=None))
+    assert result["offset_mv"] == pytest.approx(-1.3, abs=1e-3)
+
+
+def test_wake(tmp_path):
+    values = [0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5]
+    cm = np.array([0, 20, 0, 0, 1, -3.1, 2, 0]) * 1e-3
+    write_run(tmp_path / "run.dat", clocked(values, ready_from=3, cm=cm))
+    result = figures(post("wake", "--release", "50e-9", directory=tmp_path))
+    assert result["wake_ns"] == pytest.approx(440.25, abs=1e-3)
+    assert result["ready_bad_samples"] == 1
+    assert result["cm_error_mv"] == pytest.approx(3.1, abs=1e-3)
+
+
+def step_run(values, tau):
+    columns = clocked(values, dense=True)
+    time = columns["time"]
+
+    # the output tracks each new value from the start of its track phase
+    start = np.clip(np.floor((time - 10.25 * NS) / PERIOD), -1, len(values) - 1).astype(int)
+    new = np.where(start >= 0, np.asarray(values)[start], 0.0)
+    old = np.where(start >= 1, np.asarray(values)[start - 1], 0.0)
+    since = time - (start * PERIOD + 10.25 * NS)
+    columns["outd"] = new + (old - new) * np.exp(-np.clip(since, 0, None) / tau)
+    return columns
+
+
+def test_step(tmp_path):
+    write_run(tmp_path / "run.dat", step_run([0.1, -0.5, 0.5, 0.1], 4 * NS))
+    result = figures(post("step", "--after", "150e-9", directory=tmp_path))
+    assert result["settle_ns"] == pytest.approx(4 * np.log(1000), abs=0.05)
+    assert result["settled"] == 1
+    result = figures(post("step", "--after", "250e-9", directory=tmp_path))
+    assert result["settle_ns"] == pytest.approx(4 * np.log(400), abs=0.05)
+
+
+def test_step_not_settled(tmp_path):
+    write_run(tmp_path / "run.dat", step_run([0.1, -0.5, 0.5, 0.1], 15 * NS))
+    result = post("step", "--after", "150e-9", directory=tmp_path)
+    assert figures(result) == {"settle_ns": pytest.approx(40.0, abs=1e-3), "settled": 0}
+    assert "note:" in result.stderr
+
+
+# failures
+
+def test_missing_file(tmp_path):
+    assert_fails(post("offset", directory=tmp_path))
+
+
+def test_missing_column(tmp_path):
+    columns = clocked([0.1, 0.2, 0.3])
+    del columns["ready"]
+    write_run(tmp_path / "run.dat", columns)
+    assert_fails(post("offset", directory=tmp_path))
+    columns = clocked([0.1, 0.2, 0.3])
+    columns["outd"] = columns.pop("phi")
+    write_run(tmp_path / "run.dat", columns)
+    assert_fails(post("step", directory=tmp_path))
+
+
+@pytest.mark.parametrize("name, line", [("bad_number.dat", 4), ("short_row.dat", 3)])
+def test_garbled_file(name, line):
+    result = post("offset", "--data", name, directory=CASES)
+    assert_fails(result)
+    assert f"{name}:{line}:" in result.stderr
+
+
+UNUSABLE = {
+    "nan": lambda lines: lines[:5] + [lines[5].replace(lines[5].split()[1], "nan", 1)] + lines[6:],
+    "backwards": lambda lines: lines[:5] + [lines[6], lines[5]] + lines[7:],
+    "repeated": lambda lines: [lines[0].replace("ready", "hold")] + lines[1:],
+    "empty": lambda lines: lines[:1],
+}
+
+
+@pytest.mark.parametrize("change", UNUSABLE)
+def test_unusable_file(tmp_path, change):
+    write_run(tmp_path / "run.dat", clocked([0.1, 0.2, 0.3]))
+    lines = (tmp_path / "run.dat").read_text().splitlines()
+    (tmp_path / "run.dat").write_text("\n".join(UNUSABLE[change](lines)) + "\n")
+    assert_fails(post("offset", directory=tmp_path))
+
+
+def test_file_without_header(tmp_path):
+    columns = clocked([0.1, 0.2, 0.3])
+    np.savetxt(tmp_path / "run.dat", np.column_stack(list(columns.values())), fmt="%.8e")
+    assert_fails(post("offset", directory=tmp_path))
+
+
+def test_too_few_samples(tmp_path):
+    write_run(tmp_path / "run.dat", clocked([0.1, 0.2, 0.3], ready_from=2))
+    assert_fails(post("offset", directory=tmp_path))
+    write_run(tmp_path / "run.dat", clocked([0.1, 0.2, 0.3], ready_from=3))
+    assert_fails(post("func", directory=tmp_path))
+    assert_fails(post("wake", "--release", "0", directory=tmp_path))
+
+
+def test_missing_supply_or_option(tmp_path):
+    write_run(tmp_path / "run.dat", clocked([0.1, 0.2, 0.3]))
+    assert_fails(post("offset", directory=tmp_path, vdd=None))
+    assert_fails(post("offset", directory=tmp_path, vdd="high"))
+    assert_fails(post("wake", directory=tmp_path))
+    assert_fails(post("noise", directory=tmp_path))
