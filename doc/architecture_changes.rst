@@ -61,3 +61,6 @@ Clock generator (righolt_clkgen)
 PHI rises only after the HOLD pin, with its load, has fallen below
 mid-supply, plus a delay of about 0.3 ns for the next stage's switch. The
 maximum HOLD load is 100 fF.
+
+Its first netlist was typed out from a table of device sizes by a script
+that is not kept. The SPICE file is the source and is edited directly.

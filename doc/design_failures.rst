@@ -103,3 +103,26 @@ The first phase margins in the loop bench came out as whole degrees, and a
 phase of +8 degrees at crossover was reported as 188 degrees. ngspice's %
 operator works on integers, and the margin must be taken to the nearer of
 +180 and -180 degrees. The bench now wraps the phase with floor().
+
+Next stage's switch too slow for the bench
+------------------------------------------
+
+With a transmission gate of W 2/4 um the next stage's 2 pF followed the
+output with a time constant of about 11 ns near mid-supply, where the pfet
+is nearly off, and a full-scale change left 4.6 mV on the capacitor at the
+end of hold. The bench's next stage now uses W 8/16 um, which keeps HOLD's
+load within the stated 100 fF. The held value is read 1 ns before HOLD
+falls, while that switch is still closed, because the switch's own charge
+injection (about 2.3 mV at 0.5 V differential) belongs to the next stage.
+
+Faster common-mode loop in the fast range
+-----------------------------------------
+
+A 0.25 pF Ccmc in the fast range, switched to 4 pF in the slow one, held the
+output common mode within about 1.5 mV through a track phase, but the loop
+rang in hold (an overshoot equivalent to a phase margin below zero).
+Combined with moving Cb to Y during hold, the common mode fell into a
+period-two cycle between 0.2 and 1.7 V and the function error reached
+212 mV. Both were dropped. Ccmc went from 4 to 6 pF instead, which brought
+the hold-state margin estimate from 50 to 53 degrees up to 57 to 60 degrees at
+tt and ff_cold.

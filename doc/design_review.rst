@@ -1,0 +1,234 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and the first transistor
+circuit changed parts of it (see the changes to the architecture). The
+changed plan then went to one fresh reviewer who was given only the
+specification, the plan and the list of changes. This table keeps every
+failing case found in those reviews and in a second reading of the plan,
+with its severity, the fix or the reason for none, the run that covers it
+and its result so far.
+
+Results are from the schematic, in the sign-off run of the circuits and
+benches of the commit that adds this table (``signoff run
+signoff/righolt.toml``), unless another run is named. Scratch runs are
+simulations of the same circuits outside the sign-off command.
+
+Device thresholds for the headroom line
+---------------------------------------
+
+Read from DC operating points before sizing (scratch run, single devices at
+the sizes then planned):
+
+======================  ======  ========  ========  =======
+Device                  tt      ss_cold   ss_hot    ff_cold
+======================  ======  ========  ========  =======
+nfet_01v8 W 12 L 1.5    0.62 V  0.70 V    0.58 V    0.67 V
+pfet_01v8 W 200 L 2.5   1.06 V  1.17 V    0.98 V    1.15 V
+pfet_01v8 W 20 L 0.5    1.00 V  1.12 V    0.91 V    1.09 V
+======================  ======  ========  ========  =======
+
+In the first circuit (scratch operating point of the core) the stack
+VSG5 + VDSAT1 + VDSAT,tail is 1.556 V at tt and 1.577 V at ss_cold (1.7 V),
+against the planned 1.45 V. At ss_cold M1 has 0.27 V across it for a
+VDSAT of 0.18 V and the tail 0.17 V for 0.13 V, which leaves about 0.1 V of
+swing at A.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 13 13
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Result so far
+   * - R1
+     - The next stage's switch closed before the sample was taken and pulled
+       the output with the loop still closed.
+     - serious
+     - HOLD output from the clock generator; every transient bench loads each
+       output with a transmission gate and 2 pF switched by HOLD.
+     - step, func, sfdr
+     - Function 7.4 mV at tt in the fast range (met). Settling 120 ns at tt (missed, see F2).
+   * - R2
+     - The 2 pF was budgeted in the wrong phase, so the common-mode loop's
+       crossover in track was 2.7 times too high.
+     - serious
+     - Dominant pole at CMC; the loop bench prints the tracking loop with the
+       next stage open and closed, and the common-mode loop in track (both
+       loads) and in hold. Hold cannot be linearised (GP floats), so its
+       margin is estimated from the overshoot of a common-mode step.
+     - loop
+     - Tracking loop 56.3 to 80.7 degrees at every corner, both ranges, next stage open and closed (met). Common-mode loop 73 to 169 degrees in track and 56.9 to 63.2 degrees (estimate) in hold (met).
+   * - R3
+     - M5/M6 mismatch made the offset row unreachable.
+     - serious
+     - M5/M6 504 um2 each; 30 mismatch samples in each range.
+     - offset
+     - 3 sigma 20.4 mV in the fast range (sigma 6.3 mV, missed) and 15.7 mV in the slow range (sigma 4.8 mV, met).
+   * - R4
+     - No SFDR margin at ss_hot.
+     - moderate
+     - T0 of 46 dB (45.9 dB at tt); SFDR at all five corners.
+     - sfdr
+     - 53.7 dBc at tt, 56.5 at ss_hot, 47.1 at ff_cold, 41.2 at ff_hot, 25.8 at ss_cold (missed).
+   * - R5
+     - The common-mode reference moved with VFG.
+     - serious
+     - FGREF, a dummy gate of the same divider on VCM; the wake bench prints
+       the output common-mode error after READY.
+     - wake
+     - Output common-mode error after READY 123 mV at tt, 62 to 703 mV at the other corners (no limit; see F2).
+   * - R6
+     - A FAST change left READY high while the tails moved 4:1.
+     - serious
+     - The sequencer synchronises FAST and reruns the sequence; READY also
+       drops combinationally while the FAST pin differs from the value of
+       the last sequence.
+     - sequencer bench (not built); range-change run (not built)
+     - Open. Checked only in scratch runs: an Icarus simulation of the RTL
+       and an ngspice run of the mapped netlist at tt, where READY fell
+       0.17 ns after FAST.
+   * - R7
+     - Headroom at ss_cold, 1.7 V.
+     - serious
+     - Thresholds measured and recorded above. Not fixed: the stack exceeds
+       the planned 1.45 V.
+     - func, sfdr at ss_cold
+     - Open. Function 62 mV and SFDR 25.8 dBc at ss_cold (missed).
+   * - R8
+     - The noise estimate left out M5/M6 and the resistors.
+     - moderate
+     - The model is not built.
+     - model
+     - Open.
+   * - R9
+     - The slow range halves the pairs' overdrive.
+     - moderate, accepted
+     - Slow-range SFDR goes in the datasheet.
+     - not run
+     - Open. The function bench covers ±0.8 V in the slow range.
+   * - R10
+     - Simulation cost left out the planted faults.
+     - moderate
+     - Each bench's CPU time is listed in the README.
+     - CI log
+     - Function 7.4 mV at tt in the fast range (met). Settling 120 ns at tt (missed, see F2).0
+   * - S1
+     - With pseudo-resistors only to VFG the loops have no feedback at DC,
+       and an offset integrates to a rail.
+     - serious
+     - Each gate has a second pseudo-resistor chain from its own plate, in
+       the ratio of its capacitors.
+     - none
+     - Fixed in the circuit but not shown by simulation. ngspice cannot
+       solve the DC point of the floating gates, because leakage and gmin
+       outweigh the pseudo-resistors. Listed as open.
+   * - S2
+     - A full-scale input in the slow range nearly saturates the pairs at
+       ff_cold.
+     - moderate
+     - The function bench holds +0.8 and -0.8 V in both ranges. The
+       full-scale mismatch run is not built.
+     - func
+     - Slow range: 17.9 mV at tt, 28.3 mV at ff_cold (missed), 31.3 mV at ss_cold (missed).
+   * - S3
+     - The wake row ignored READY, so READY could mark wrong samples as valid.
+     - serious
+     - PD is released 2 ns after a rising CLK edge; wake_ns runs to the first
+       sample with READY high; every READY sample more than 1 mV off is
+       counted in the project row ready_valid.
+     - wake
+     - The bench now shows the case. 7 samples at tt and up to 21 at ff_hot are marked valid while more than 1 mV off, and wake takes 1399 to 2898 ns (both missed, see F2).
+   * - S4
+     - READY stayed high for two or three clocks after FAST changed.
+     - serious
+     - READY is forced low while the FAST pin differs from the value of the
+       last completed sequence.
+     - sequencer bench (not built)
+     - Fixed in the RTL and seen in the scratch runs of R6. Not yet covered
+       by a committed bench.
+   * - S5
+     - HOLD fell after PHINO, so the next stage could still be connected when
+       tracking resumed.
+     - moderate
+     - PHI rises only after the HOLD pin, with its load, has fallen below
+       mid-supply, plus about 0.3 ns. The maximum HOLD load is 100 fF, and
+       the benches load HOLD with the next stage's inverter and switches.
+     - clock generator scratch runs; step, func
+     - Fixed. Scratch runs at all five corners: PHI rises 0.72 to 1.32 ns
+       after HOLD falls.
+   * - F1
+     - The common-mode loop rang near 2.5 MHz between Y and the outputs.
+     - serious
+     - 5 pF from Y to VDD.
+     - loop
+     - Fixed. Track states: 73 to 169 degrees at every corner and range.
+   * - F2
+     - After a large step the output common mode drifts by several hundred
+       mV within one track phase. A's common mode settles slowly through
+       Y, the second stage multiplies it by about 45, and a common-mode loop
+       of about 1 MHz cannot follow. The drift converts into a few mV of
+       differential error.
+     - serious
+     - Not fixed. Faster loops on CMC rang in hold. The proposed fix is
+       common-mode feedback into the first stage, so that the common-mode
+       loop shares the Miller compensation of the tracking loop. That
+       changes the architecture and needs its own review.
+     - step, wake
+     - Open. Settling 120 to 149 ns, wake 1399 to 2898 ns.
+   * - F3
+     - The common-mode loop can trim only 40 uA of a 280 uA sink. If M7 falls
+       below the VBN mirror (short-L against long-L thresholds, slow range,
+       corners) the outputs go to VSS.
+     - serious
+     - Not fixed in this circuit. The proposed fix is a larger CMC share of
+       the sink, after F2 is solved.
+     - func at every corner
+     - Open. Function 143 mV at ff_cold and 94 mV at ff_hot in the fast range.
+   * - F4
+     - Clamping the sink gates to VBN in hold turns Cb into 1 pF on GP, which
+       slows hold recovery.
+     - serious
+     - Moving Cb's plate to Y in hold was tried and caused a common-mode
+       limit cycle with the faster loop. Not fixed.
+     - func, step
+     - Open. The first sample after a full-scale change is within 8 mV
+       at tt.
+   * - F5
+     - The clamp loads VBN during wake-up.
+     - moderate
+     - Not fixed. VBN is driven by 40 uA in the fast range and 10 uA in the
+       slow one.
+     - wake
+     - Open.
+   * - F6
+     - The plate-to-gate pseudo-resistors shift each gate's DC level towards
+       its plate. Their mismatch gives a DC gain and offset error for
+       inputs held longer than their time constant.
+     - moderate
+     - Not fixed. The benches last microseconds and cannot see it. The
+       datasheet must state the DC behaviour.
+     - none
+     - Open.
+   * - F7
+     - The slow-range supply current leaves less than the planned 30% margin.
+     - moderate
+     - The VFG replica draws 120 uA in both ranges. It could be cut to a
+       wake-up boost.
+     - supply
+     - 0.440 mA at tt in the slow range (met, 12% below 0.5 mA).
+   * - F8
+     - A FAST change moves M9b and M7 by 4:1 at once, while the common-mode
+       loop needs 0.3 to 1 us to move CMC, so the outputs can rail during
+       the rerun of the wake sequence.
+     - moderate
+     - READY drops at once with the FAST pin, so no sample is marked valid.
+       The outputs are not protected. The range-change run is not built.
+     - range-change run (not built)
+     - Open.

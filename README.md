@@ -49,7 +49,48 @@ gates and raises READY after power-down.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) in one
+`signoff run signoff/righolt.toml` of the circuits and benches of commit
+83a3637, run on 2026-12-24. The worst value is over the five corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot) and both ranges where the row asks for
+them.
+
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| SFDR, fast, bin 7 of 64 | at least 60 dBc | 53.7 dBc | 25.8 dBc (ss_cold) | missed |
+| Settling of a 1 V step to 0.1% | at most 45 ns | 120 ns | 149 ns (ss_cold) | missed |
+| Tracking-loop phase margin | at least 55 deg | 67.7 deg | 56.3 deg (ff_hot, slow) | met |
+| Wake to a held output within 0.1% | at most 1000 ns | 1399 ns | 2898 ns (ff_hot) | missed |
+| Offset, 3 sigma of 30 samples | at most 18 mV | 20.4 mV fast, 15.7 mV slow | 20.4 mV (fast) | missed |
+| Supply current, fast, 10 MHz | at most 2 mA | 1.10 mA | | met |
+| Supply current, slow, 2 MHz | at most 0.5 mA | 0.44 mA | | met |
+| Common-mode loop phase margin | at least 55 deg | 59.1 deg | 56.9 deg (ff_cold, slow) | met |
+| Function at tt, fast | at most 20 mV | 7.4 mV | | met |
+| Function, every corner, both ranges | at most 20 mV | 7.4 mV fast, 17.9 mV slow | 143 mV (ff_cold, fast) | missed |
+| Power-down current (stretch) | under 2 uA | | 0.16 uA (ff_hot) | met |
+| Samples marked valid by READY but more than 1 mV off | 0 | 7 | 21 (ff_hot) | missed |
+| Step settled within its track phase | 1 | 1 | 0 (ss_cold, ss_hot) | missed |
+
+The model, the sequencer's bench and flow, the drawn core and the planted
+faults are not built yet. They and every missed row are listed in
+`signoff/pending`, so the sign-off ends in SIGNOFF OPEN. The common-mode loop
+limits settling, wake-up and the function at the fast corners. The design
+review explains why and what is planned.
+
+Each bench runs ngspice with one thread. The times below are wall times of
+single runs in that sign-off run, with eight runs in parallel on eight cores.
+The whole run took 22 minutes.
+
+| Bench | Runs | Time per run | Total |
+|---|---|---|---|
+| func | 10 | 57 to 235 s | 25 min |
+| sfdr | 5 | 252 to 299 s | 23 min |
+| offset | 60 | 28 to 164 s | 89 min |
+| wake | 5 | 104 to 121 s | 9 min |
+| step | 5 | 82 to 102 s | 8 min |
+| supply | 2 | 65 to 316 s | 6 min |
+| loop | 10 | 26 to 38 s | 5 min |
+| pd | 1 | 29 s | 0.5 min |
 
 ## Tools and commands
 
