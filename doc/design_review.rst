@@ -9,9 +9,9 @@ failing case found in those reviews and in a second reading of the plan,
 with its severity, the fix or the reason for none, the run that covers it
 and its result so far.
 
-Results are from the schematic, in the sign-off run of the circuits and
-benches of the commit that adds this table (``signoff run
-signoff/righolt.toml``), unless another run is named. Scratch runs are
+Results are from the schematic, in the sign-off run (``signoff run
+signoff/righolt.toml``) of the circuits and benches of commit 83a3637,
+unless another run is named. Scratch runs are
 simulations of the same circuits outside the sign-off command.
 
 Device thresholds for the headroom line
@@ -118,7 +118,8 @@ Findings
      - moderate
      - Each bench's CPU time is listed in the README.
      - CI log
-     - Function 7.4 mV at tt in the fast range (met). Settling 120 ns at tt (missed, see F2).0
+     - About 165 CPU minutes, 22 minutes on eight cores; each bench's time is
+       in the README.
    * - S1
      - With pseudo-resistors only to VFG the loops have no feedback at DC,
        and an offset integrates to a rail.
