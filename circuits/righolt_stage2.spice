@@ -48,6 +48,10 @@ Xhbn G10N HLD VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 Xm9a OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xm10a OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* 5 pF from Y to VDD damps the common-mode resonance between Y and the
+* Miller-multiplied outputs (2.5 MHz, +10 dB without it)
+Xcy Y VDD sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3
+
 * Miller compensation, 0.43 pF for about 60 MHz with k of 0.25
 Xrcp GP CP VSS sky130_fd_pr__res_high_po w=1.41 l=1
 Xccp CP OUTP sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
