@@ -25,10 +25,10 @@ Xs2 B TRK GN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 Xs3 A HLD Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs4 B HLD Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output pfets, short L; about 255 uA at the VSG of the load pair, which
+* output pfets, short L; about 235 uA at the VSG of the load pair, which
 * the bleeds lower
-Xm7 OUTP GP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
-Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
+Xm7 OUTP GP VDD VDD sky130_fd_pr__pfet_01v8 w=145 l=0.5 ad=42.05 as=42.05 pd=290.58 ps=290.58
+Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=145 l=0.5 ad=42.05 as=42.05 pd=290.58 ps=290.58
 
 * sinks: tail mirrors (240 uA) whose gates follow GP through Cb for the
 * first few ns of a slew (Rb Cb about 6 ns), so both output edges are
