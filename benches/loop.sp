@@ -9,9 +9,9 @@
 * floating gate gets 1 Gohm to VFG and 3 Gohm from its plate, in the ratio of
 * its capacitors; they set the DC point and vanish above 1 kHz.
 .subckt righolt_loopcut INP INN VCM IBIAS CLK FAST HX VDD INJP INJN INJC OUTP OUTN params: ld=1e6 cd=1 lc=1e6 cc=1
-Xbias IBIAS FAST 0 0 VBN VBP VFG VDD 0 righolt_bias
+Xbias IBIAS FAST 0 VBN VFG VDD 0 righolt_bias
 Xfgate INP INN FBP FBN VCM VFG 0 VDD FG1P FG1N FG2P FG2N FGCM FGREF VDD 0 righolt_fgate
-Xstage1 FG1P FG1N FG2P FG2N VBN VBP A B Y VDD 0 righolt_stage1
+Xstage1 FG1P FG1N FG2P FG2N VBN A B Y VDD 0 righolt_stage1
 Xstage2 A B Y PHI PHINO VDD CMCI VBN OUTP OUTN VDD 0 righolt_stage2
 Xcmfb FGCM FGREF VBN VDD OUTP OUTN CMC VDD 0 righolt_cmfb
 Xclkgen CLK 0 PHI PHIB PHINO PHINOB HOLD CLKQ VDD 0 righolt_clkgen

@@ -17,17 +17,16 @@ Xsoc PLOP VCM INSELB INSEL VDD VSS righolt_fgate_tg
 Xson PLON OUTN INSEL INSELB VDD VSS righolt_fgate_tg
 Xsnn PLON VCM INSELB INSEL VDD VSS righolt_fgate_tg
 
-* pair dividers, k = 0.24 / (0.24 + 0.28 + gate) near 0.27 with the W 48
-* input devices
+* pair dividers, k = 0.25 / (0.25 + 0.45 + gate) near 0.25
 Xc1p PLIP FG1P sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-Xf1p FG1P VSS sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+Xf1p FG1P VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
 Xc1n PLIN FG1N sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-Xf1n FG1N VSS sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+Xf1n FG1N VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
 * feedback gates cross over: FG2P from OUTN, FG2N from OUTP
 Xc2p PLON FG2P sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-Xf2p FG2P VSS sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+Xf2p FG2P VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
 Xc2n PLOP FG2N sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-Xf2n FG2N VSS sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+Xf2n FG2N VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
 
 * common-mode sense and its dummy on VCM, k near 0.2
 Xcmp PLOP FGCM sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5

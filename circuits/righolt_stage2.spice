@@ -25,10 +25,9 @@ Xs2 B TRK GN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 Xs3 A HLD Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs4 B HLD Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output pfets, short L; about 235 uA at the VSG of the load pair, which
-* the bleeds lower
-Xm7 OUTP GP VDD VDD sky130_fd_pr__pfet_01v8 w=145 l=0.5 ad=42.05 as=42.05 pd=290.58 ps=290.58
-Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=145 l=0.5 ad=42.05 as=42.05 pd=290.58 ps=290.58
+* output pfets, short L; about 280 uA at the VSG of the load pair
+Xm7 OUTP GP VDD VDD sky130_fd_pr__pfet_01v8 w=110 l=0.5 ad=31.9 as=31.9 pd=220.58 ps=220.58
+Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=110 l=0.5 ad=31.9 as=31.9 pd=220.58 ps=220.58
 
 * sinks: tail mirrors (240 uA) whose gates follow GP through Cb for the
 * first few ns of a slew (Rb Cb about 6 ns), so both output edges are
@@ -48,10 +47,6 @@ Xhbn G10N HLD VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * leaves the outputs close to VCM; small, so the loop crosses below the pole at Y
 Xm9a OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xm10a OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* 5 pF from Y to VDD damps the common-mode resonance between Y and the
-* Miller-multiplied outputs (2.5 MHz, +10 dB without it)
-Xcy Y VDD sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3
 
 * Miller compensation, 0.43 pF for about 60 MHz with k of 0.25
 Xrcp GP CP VSS sky130_fd_pr__res_high_po w=1.41 l=1
