@@ -126,3 +126,40 @@ period-two cycle between 0.2 and 1.7 V and the function error reached
 212 mV. Both were dropped. Ccmc went from 4 to 6 pF instead, which brought
 the hold-state margin estimate from 50 to 53 degrees up to 57 to 60 degrees at
 tt and ff_cold.
+
+Degenerated first stage, first attempts
+---------------------------------------
+
+These attempts were simulated on the schematic outside the sign-off run
+(``signoff sim`` on one bench and one corner, and direct ngspice operating
+points of the bias and first stage). The circuits are kept on the branch
+``wip-issue6``. The circuits on main are still those of the first cut, so
+every figure in the results table stands.
+
+* Splitting each pair's tail into two sinks with a res_high_po Rs of about
+  1.45 kohm between the sources (gm1 Rs/2 near 1) raised the SFDR at tt from
+  53.7 to 60.8 dBc (fast range, commit ad158a3). At ss_cold it stayed at
+  25.6 dBc, because the stack still clips. The tracking loop's fu fell from
+  about 70 to 31 to 40 MHz at tt.
+* An operating point of the bias and first stage at ss_cold (1.7 V, -40 C),
+  with the gates driven to the full-scale DDA pattern, showed why. A sat at
+  0.435 V (VSG5 1.265 V), and at the peak M1 had 0.175 V across it against a
+  VDSAT of 0.23 V.
+* The degeneration halves the pairs' transconductance, so the load pair's
+  share of the offset doubles. An estimate from the first cut's measured
+  terms gives 3 sigma near 25 mV.
+* Bleed sources were added (pfet W 144 L 3 from A and B to VDD, 160 uA of each
+  side's 250 uA, on a VBN-mirrored diode). With them, M1 at W 48 L 2, tails
+  at W 48 L 2 (125 to 128 uA at every corner, where W 24 L 1 gave 94 to 98 uA
+  against the L 1 diode), and a VFG replica with a 0.2 V drop, A rose to
+  0.464 V at ss_cold. M1 then kept 50 mV above VDSAT at the full-scale
+  peak. k was restored from 0.229 to 0.269 by shrinking the fixed divider
+  plates, and fu became 41 to 55 MHz at tt.
+* The bleeds lower VSG5, which M7/M8 copy, so the output pfets fell to 171 to
+  180 uA against the 215 uA VBN sink and the outputs railed. At W 160 M7 gave
+  248 to 261 uA. This exceeded the 40 uA CMC trim (F3): the wake-up tie
+  settled at 1.21 V instead of 0.9 V, and after INSEL the common mode entered
+  a period-two cycle between the rails (SFDR 3.2 dBc at tt, 7.7 dBc at
+  ss_cold). The next step is the slow path's authority over the M7 and M9
+  spread, planned for the two-path common-mode control, before the bleed
+  stage can be judged.
