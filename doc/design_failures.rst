@@ -162,4 +162,6 @@ every figure in the results table stands.
   a period-two cycle between the rails (SFDR 3.2 dBc at tt, 7.7 dBc at
   ss_cold). The next step is the slow path's authority over the M7 and M9
   spread, planned for the two-path common-mode control, before the bleed
-  stage can be judged.
+  stage can be judged. The branch's last commit trims M7 to W 145 (about
+  236 uA at tt by the operating point) and was not simulated as a whole
+  circuit.
