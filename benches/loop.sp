@@ -1,32 +1,52 @@
-* righolt loop: tracking and common-mode loop gain in every load state
+* righolt loop: tracking loop and common-mode paths in every load state
 .include ../circuits/righolt.spice
 .include fixture.spice
 
 * The analog blocks wired as in righolt_analog, with the sequencer's settled
-* outputs (FGRST low, INSEL high) driven by the bench. One copy breaks the
-* tracking loop at the feedback plates, the other the common-mode loop at CMC.
+* outputs (FGRST low, INSEL high) driven by the bench. Each copy breaks one
+* loop: the feedback plates (tracking loop and whole common-mode loop), the
+* slow path at CMC, or the fast path at its drains into A and B.
 * A DC operating point cannot represent gates that only hold charge, so each
 * floating gate gets 1 Gohm to VFG and 3 Gohm from its plate, in the ratio of
 * its capacitors; they set the DC point and vanish above 1 kHz.
-.subckt righolt_loopcut INP INN VCM IBIAS CLK FAST HX VDD INJP INJN INJC OUTP OUTN params: ld=1e6 cd=1 lc=1e6 cc=1
+.subckt righolt_loopcut INP INN VCM IBIAS CLK FAST HX VDD INJP INJN INJC INJA OUTP OUTN
++ params: ld=1n cd=1e-18 lc=1n cc=1e-18 lf=1n cf=1e-18
 Xbias IBIAS FAST 0 VBN VFG VDD 0 righolt_bias
 Xfgate INP INN FBP FBN VCM VFG 0 VDD FG1P FG1N FG2P FG2N FGCM FGREF VDD 0 righolt_fgate
 Xstage1 FG1P FG1N FG2P FG2N VBN A B Y VDD 0 righolt_stage1
 Xstage2 A B Y PHI PHINO VDD CMCI VBN OUTP OUTN VDD 0 righolt_stage2
-Xcmfb FGCM FGREF VBN VDD OUTP OUTN CMC VDD 0 righolt_cmfb
+Xcmfb FGCM FGREF VBN FAST VDD OUTP OUTN VCM AF BF Y CMC VDD 0 righolt_cmfb
 Xclkgen CLK 0 PHI PHIB PHINO PHINOB HOLD CLKQ VDD 0 righolt_clkgen
 Cw_outp OUTP 0 30f
 Cw_outn OUTN 0 30f
 Cw_a A 0 10f
 Cw_b B 0 10f
+Cw_phi PHI 0 10f
+Cw_phino PHINO 0 10f
+Cw_vfg VFG 0 30f
 Cw_cmc CMC 0 10f
 
+* tracking and whole common-mode loop
 Lbp OUTP FBP {ld}
 Lbn OUTN FBN {ld}
 Cip FBP INJP {cd}
 Cin FBN INJN {cd}
+
+* slow path
 Lcm CMC CMCI {lc}
 Ccm CMCI INJC {cc}
+
+* fast path: its drains (the A and B pins of righolt_cmfb) return into AC
+* ground and a test current enters A and B, because the drains are current
+* sources
+Lfa AF A {lf}
+Lfb BF B {lf}
+Cfa AF RA {cf}
+Cfb BF RB {cf}
+Vra RA 0 0
+Vrb RB 0 0
+Gia 0 A INJA 0 1
+Gib 0 B INJA 0 1
 
 Rg1p FG1P VFG 1g
 Rg1n FG1N VFG 1g
@@ -55,11 +75,14 @@ Bclk CLKS 0 v = v(vdd)*v(csel)
 Bhx HX 0 v = v(vdd)*v(hsel)
 Vfast FASTS 0 {fast*vdd}
 Vin INS 0 0.9
-Vinjp INJP 0 dc 0 ac 0.5
-Vinjn INJN 0 dc 0 ac -0.5
+* differential 1 and common mode 1 at once; the copies are symmetric, so
+* the two modes do not mix
+Vinjp INJP 0 dc 0 ac 1.5
+Vinjn INJN 0 dc 0 ac 0.5
 Vinjc INJC 0 dc 0 ac 1
+Vinja INJA 0 dc 0 ac 1
 
-* tracking loop broken
+* tracking loop and whole common-mode loop broken
 Ib1 VREF IB1 10u
 Rb1 VREF IB1 10meg
 Rcm1 VCMS VCM1 1k
@@ -67,7 +90,27 @@ Rclk1 CLKS CLK1 50
 Rfs1 FASTS FAST1 50
 Ri1p INS INP1 50
 Ri1n INS INN1 50
-Xdiff INP1 INN1 VCM1 IB1 CLK1 FAST1 HX VDD INJP INJN 0 OP1 ON1 righolt_loopcut ld=1e6 cd=1 lc=1n cc=1e-18
+Xdiff INP1 INN1 VCM1 IB1 CLK1 FAST1 HX VDD INJP INJN 0 0 OP1 ON1 righolt_loopcut ld=1e6 cd=1
+
+* slow path broken
+Ib2 VREF IB2 10u
+Rb2 VREF IB2 10meg
+Rcm2 VCMS VCM2 1k
+Rclk2 CLKS CLK2 50
+Rfs2 FASTS FAST2 50
+Ri2p INS INP2 50
+Ri2n INS INN2 50
+Xcm INP2 INN2 VCM2 IB2 CLK2 FAST2 HX VDD 0 0 INJC 0 OP2 ON2 righolt_loopcut lc=1e6 cc=1
+
+* fast path broken
+Ib4 VREF IB4 10u
+Rb4 VREF IB4 10meg
+Rcm4 VCMS VCM4 1k
+Rclk4 CLKS CLK4 50
+Rfs4 FASTS FAST4 50
+Ri4p INS INP4 50
+Ri4n INS INN4 50
+Xfp INP4 INN4 VCM4 IB4 CLK4 FAST4 HX VDD 0 0 0 INJA OP4 ON4 righolt_loopcut lf=1e6 cf=1
 
 * whole loop for the hold state: a DC point cannot hold GP at its tracked
 * value, so the common-mode loop in hold is judged from a transient step
@@ -82,59 +125,54 @@ Ri3p INS INP3 50
 Ri3n INS INN3 50
 Ikp OP3 0 pulse(0 10u 1.5u 1n 1n 10u 20u)
 Ikn ON3 0 pulse(0 10u 1.5u 1n 1n 10u 20u)
-Xhold INP3 INN3 VCM3 IB3 CLK3 FAST3 HX3 VDD 0 0 0 OP3 ON3 righolt_loopcut ld=1n cd=1e-18 lc=1n cc=1e-18
-
-* common-mode loop broken
-Ib2 VREF IB2 10u
-Rb2 VREF IB2 10meg
-Rcm2 VCMS VCM2 1k
-Rclk2 CLKS CLK2 50
-Rfs2 FASTS FAST2 50
-Ri2p INS INP2 50
-Ri2n INS INN2 50
-Xcm INP2 INN2 VCM2 IB2 CLK2 FAST2 HX VDD 0 0 INJC OP2 ON2 righolt_loopcut ld=1n cd=1e-18 lc=1e6 cc=1
+Xhold INP3 INN3 VCM3 IB3 CLK3 FAST3 HX3 VDD 0 0 0 0 OP3 ON3 righolt_loopcut
 
 .control
 set num_threads=1
 
-* track, next stage open
-ac dec 40 1k 10g
-let t = -(v(op1)-v(on1))/(v(xdiff.fbp)-v(xdiff.fbn))
-let tc = -v(xcm.cmc)/v(xcm.cmci)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let tcdb = db(tc)
-let tcph = 180/pi*cph(tc)
-meas ac fu when tdb=0 fall=1
-meas ac ph find tph when tdb=0 fall=1
-meas ac fc when tcdb=0 fall=1
-meas ac phc find tcph when tcdb=0 fall=1
-let pm = 180-abs(ph-360*floor((ph+180)/360))
-let cpm = 180-abs(phc-360*floor((phc+180)/360))
-echo "pm_track_open_deg = $&pm"
-echo "pm_deg = $&pm"
-echo "cm_pm_track_open_deg = $&cpm"
-echo "cm_pm_deg = $&cpm"
+* margin to the nearer of +180 and -180 degrees at a falling 0 dB crossing
+define margin(p) 180-abs(p-360*floor((p+180)/360))
 
-* track, next stage closed
-alter vhsel dc = 1
-ac dec 40 1k 10g
-let t = -(v(op1)-v(on1))/(v(xdiff.fbp)-v(xdiff.fbn))
-let tc = -v(xcm.cmc)/v(xcm.cmci)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let tcdb = db(tc)
-let tcph = 180/pi*cph(tc)
-meas ac fu when tdb=0 fall=1
-meas ac ph find tph when tdb=0 fall=1
-meas ac fc when tcdb=0 fall=1
-meas ac phc find tcph when tcdb=0 fall=1
-let pm = 180-abs(ph-360*floor((ph+180)/360))
-let cpm = 180-abs(phc-360*floor((phc+180)/360))
-echo "pm_track_closed_deg = $&pm"
-echo "pm_deg = $&pm"
-echo "cm_pm_track_closed_deg = $&cpm"
-echo "cm_pm_deg = $&cpm"
+foreach closed 0 1
+  set state = open
+  if $closed = 1
+    set state = closed
+    alter vhsel dc = 1
+  end
+  ac dec 40 1k 10g
+  let t = -(v(op1)-v(on1))/(v(xdiff.fbp)-v(xdiff.fbn))
+  let tw = -(v(op1)+v(on1))/(v(xdiff.fbp)+v(xdiff.fbn))
+  let ts = -v(xcm.cmc)/v(xcm.cmci)
+  let tf = -(i(v.xfp.vra)+i(v.xfp.vrb))/2
+  foreach loop t tw ts tf
+    let db_$loop = db($loop)
+    let ph_$loop = 180/pi*cph($loop)
+  end
+  meas ac fu when db_t=0 fall=1
+  meas ac phu find ph_t when db_t=0 fall=1
+  meas ac fw when db_tw=0 fall=last
+  meas ac phw find ph_tw when db_tw=0 fall=last
+  meas ac fs when db_ts=0 fall=last
+  meas ac phs find ph_ts when db_ts=0 fall=last
+  meas ac ff when db_tf=0 fall=last
+  meas ac phf find ph_tf when db_tf=0 fall=last
+  meas ac ff0 find db_tf at=10k
+  let pm = margin(phu)
+  let pmw = margin(phw)
+  let pms = margin(phs)
+  let pmf = margin(phf)
+  echo "fu_track_{$state}_hz = $&fu"
+  echo "pm_track_{$state}_deg = $&pm"
+  echo "pm_deg = $&pm"
+  echo "cm_fc_track_{$state}_hz = $&fw"
+  echo "cm_pm_track_{$state}_deg = $&pmw"
+  echo "cm_pm_deg = $&pmw"
+  echo "cm_slow_fc_track_{$state}_hz = $&fs"
+  echo "cm_slow_pm_track_{$state}_deg = $&pms"
+  echo "cm_fast_fc_track_{$state}_hz = $&ff"
+  echo "cm_fast_pm_track_{$state}_deg = $&pmf"
+  echo "cm_fast_gain_10k_{$state}_db = $&ff0"
+end
 
 * hold: a 10 uA common-mode step in each output 0.5 us into a long hold;
 * the margin is estimated from the overshoot of a second-order response
@@ -144,6 +182,10 @@ alter @c.xdiff.cip[capacitance] = 1e-18
 alter @c.xdiff.cin[capacitance] = 1e-18
 alter @l.xcm.lcm[inductance] = 1e-9
 alter @c.xcm.ccm[capacitance] = 1e-18
+alter @l.xfp.lfa[inductance] = 1e-9
+alter @l.xfp.lfb[inductance] = 1e-9
+alter @c.xfp.cfa[capacitance] = 1e-18
+alter @c.xfp.cfb[capacitance] = 1e-18
 tran 1n 3u
 let cm = (v(op3)+v(on3))/2
 meas tran cmbase find cm at=1.49u
@@ -159,6 +201,7 @@ let zeta = -ln(over)/sqrt(pi^2+ln(over)^2)
 let cpm = 180/pi*atan(2*zeta/sqrt(sqrt(1+4*zeta^4)-2*zeta^2))
 let step_mv = step*1000
 echo "cm_hold_step_mv = $&step_mv"
+echo "cm_slow_pm_hold_deg = $&cpm"
 echo "cm_pm_hold_deg = $&cpm"
 echo "cm_pm_deg = $&cpm"
 .endc

@@ -1,9 +1,29 @@
 * righolt_cmfb
-.subckt righolt_cmfb FGCM FGREF VBN INSEL OUTP OUTN CMC VDD VSS
+.subckt righolt_cmfb FGCM FGREF VBN FAST INSEL OUTP OUTN VCM A B Y CMC VDD VSS
+
+* fast path into the first stage
+
+* a rising output common mode steers tail current away from the FGREF side,
+* so less is pulled from A and B; each half is 50 um2 because their
+* mismatch enters the differential offset
+Xfc VDD FGCM SF VSS sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+Xfa A FGREF SF VSS sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+Xfb B FGREF SF VSS sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* tail: 55 uA from VBN in both ranges, 32 uA more in the fast range only,
+* so the path scales by about 6:1 and the slow range pays little for it
+Xta SF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+Xtb TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+Xts SF FAST TB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wiring
+Cw_sf SF VSS 10f
+Cw_tb TB VSS 3f
+
+* slow path on the sinks
 
 * sense pair, 1 uA each in the fast range on long devices: low gm for a
-* slow loop, high DC gain, and the whole tail for slewing CMC; the tail
-* follows VBN, so the loop slows with the output stage in the slow range
+* slow loop, high DC gain, and the whole tail for slewing CMC
 Xc1 DC FGCM SC VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xc2 CMC FGREF SC VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xct SC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -12,21 +32,19 @@ Xct SC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 Xpd DC DC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpo CMC DC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dominant pole, 6 pF, with a lead zero near 1.6 MHz; the hold state,
-* with GP floating, needs the margin
+* dominant pole, 6 pF, with a lead zero near 1.6 MHz
 Xrz CMC CZ VSS sky130_fd_pr__res_high_po w=0.35 l=16
 Xccmc CZ VSS sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * while the plates sit at VCM both outputs are tied to CMC, so the sinks
 * run as diodes against M7/M8 and Ccmc stores the gate voltage that
-* balances them; the loop then starts from there instead of a rail
+* balances them
 Xinp INSELB INSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xinn INSELB INSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xhpn OUTP INSELB CMC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xhpp OUTP INSEL CMC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xhnn OUTN INSELB CMC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xhnp OUTN INSEL CMC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Rz bypassed meanwhile, so Ccmc holds the tie voltage when it opens
 Xzn CMC INSELB CZ VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xzp CMC INSEL CZ VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
