@@ -28,8 +28,9 @@ let outd = v(outp)-v(outn)
 let hold = v(hold)
 let ready = v(ready)
 let phi = v(xbench.xdut.xanalog.phi)
+let outcm = (v(outp)+v(outn))/2
 set wr_singlescale
 set wr_vecnames
-wrdata run.dat cap outd hold ready phi
+wrdata run.dat cap outd hold ready phi outcm
 .endc
 .end

@@ -48,7 +48,7 @@ def ready_values(samples):
     return np.array([s.value for s in samples if s.ready])
 
 
-def sfdr_dbc(samples, bin=None):
+def power_spectrum(samples):
     x = np.asarray(samples, dtype=float)
     n = len(x)
     if n < 8:
@@ -59,15 +59,52 @@ def sfdr_dbc(samples, bin=None):
     # one-sided power, so every bin but DC and Nyquist counts twice
     power = np.abs(np.fft.rfft(x)) ** 2 / n**2
     power[1 : (n + 1) // 2] *= 2
+    return power
 
+
+def fundamental_bin(power, bin=None):
     if bin is None:
         bin = 1 + int(np.argmax(power[1:]))
     if not 1 <= bin < len(power):
         raise ValueError(f"bin {bin} is outside 1..{len(power) - 1}")
+    if power[bin] == 0:
+        raise ValueError("spectrum has no fundamental")
+    return bin
+
+
+def sfdr_dbc(samples, bin=None):
+    power = power_spectrum(samples)
+    bin = fundamental_bin(power, bin)
     spurs = np.delete(power[1:], bin - 1)
-    if power[bin] == 0 or spurs.max() == 0:
-        raise ValueError("spectrum has no fundamental or no spur to compare")
+    if spurs.max() == 0:
+        raise ValueError("spectrum has no spur to compare")
     return 10 * np.log10(power[bin] / spurs.max())
+
+
+def spur_bin(samples, bin=None):
+    power = power_spectrum(samples)
+    bin = fundamental_bin(power, bin)
+    spurs = power.copy()
+    spurs[[0, bin]] = 0
+    if spurs.max() == 0:
+        raise ValueError("spectrum has no spur")
+    return int(np.argmax(spurs))
+
+
+def harmonic_bin(order, bin, n):
+    folded = order * bin % n
+    return min(folded, n - folded)
+
+
+def harmonic_dbc(samples, order, bin=None):
+    power = power_spectrum(samples)
+    bin = fundamental_bin(power, bin)
+    harmonic = harmonic_bin(order, bin, len(samples))
+    if harmonic in (0, bin):
+        raise ValueError(f"harmonic {order} of bin {bin} folds onto bin {harmonic}")
+    if power[harmonic] == 0:
+        raise ValueError(f"no power at harmonic {order} (bin {harmonic})")
+    return 10 * np.log10(power[harmonic] / power[bin])
 
 
 def settle_ns(t, outd, t0, t1, held, tolerance=TOLERANCE):
@@ -85,6 +122,20 @@ def settle_ns(t, outd, t0, t1, held, tolerance=TOLERANCE):
     edge = np.sign(error[k]) * tolerance
     crossing = times[k] + (error[k] - edge) / (error[k] - error[k + 1]) * (times[k + 1] - times[k])
     return (crossing - t0) * 1e9, True
+
+
+def hold_recovery_ns(t, outd, rise, fall, tolerance=TOLERANCE):
+    sample = fall + HOLD_OFFSET
+    if not rise < sample:
+        raise ValueError(f"hold from {rise} s ends before its sample at {sample} s")
+    held = float(np.interp(sample, t, outd))
+    return settle_ns(t, outd, rise, sample, held, tolerance)[0]
+
+
+def cm_offset_mv(t, outcm, time, vcm=0.9):
+    if not t[0] <= time <= t[-1]:
+        raise ValueError(f"{time} s lies outside the record")
+    return abs(float(np.interp(time, t, outcm)) - vcm) * 1e3
 
 
 def final_value(samples):
@@ -129,3 +180,57 @@ def offset_mv(samples):
     if len(values) < 2:
         raise ValueError(f"{len(values)} ready samples, at least 2 needed")
     return float(np.mean(values[1:])) * 1e3
+
+
+def level_bad(samples, tolerance=TOLERANCE):
+    errors = [abs(s.value - s.level) for s in samples if s.ready and np.isfinite(s.level)]
+    if not errors:
+        raise ValueError("no ready sample with an input level")
+    return int(np.sum(np.array(errors) > tolerance))
+
+
+def segments(samples, boundaries):
+    # samples between consecutive boundaries, and after the last one
+    edges = np.concatenate([np.sort(boundaries), [np.inf]])
+    groups = [[] for _ in range(len(edges) - 1)]
+    for s in samples:
+        index = np.searchsorted(edges, s.time, side="right") - 1
+        if 0 <= index < len(groups):
+            groups[index].append(s)
+    return groups
+
+
+def segment_bad(samples, boundaries, tolerance=TOLERANCE):
+    # every segment is judged against its own last ready sample
+    bad = 0
+    for index, group in enumerate(segments(samples, boundaries)):
+        if not any(s.ready for s in group):
+            raise ValueError(f"no ready sample in segment {index}")
+        bad += ready_bad(group, tolerance)
+    return bad
+
+
+def level_errors_mv(samples, levels, match=TOLERANCE):
+    levels = np.asarray(levels, dtype=float)
+    found = np.zeros(len(levels), dtype=bool)
+    errors = []
+    for s in samples:
+        if not s.ready:
+            continue
+        near = np.flatnonzero(np.abs(levels - s.level) <= match)
+        if len(near) == 0:
+            raise ValueError(f"ready sample at {s.time} s has input level {s.level}, none of {levels.tolist()}")
+        found[near] = True
+        errors.append(abs(s.value - s.level))
+    missing = levels[~found]
+    if len(missing):
+        raise ValueError(f"no ready sample at level {', '.join(str(level) for level in missing)}")
+    return max(errors) * 1e3, len(errors)
+
+
+def extremes(t, signals, start):
+    after = np.asarray(t) >= start
+    if not np.any(after):
+        raise ValueError(f"no point after {start} s")
+    values = np.concatenate([np.asarray(signal)[after] for signal in signals])
+    return float(values.min()), float(values.max())

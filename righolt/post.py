@@ -78,12 +78,26 @@ def sfdr(table, args):
     values = measure.ready_values(samples_of(table, supply(args)))
     if len(values) < SFDR_POINTS:
         raise Failure(f"{len(values)} ready samples, {SFDR_POINTS} needed")
-    return [("sfdr_dbc", measure.sfdr_dbc(values[-SFDR_POINTS:], args.bin))]
+    record = values[-SFDR_POINTS:]
+    return [
+        ("sfdr_dbc", measure.sfdr_dbc(record, args.bin)),
+        ("hd2_dbc", measure.harmonic_dbc(record, 2, args.bin)),
+        ("hd3_dbc", measure.harmonic_dbc(record, 3, args.bin)),
+        ("spur_bin", measure.spur_bin(record, args.bin)),
+    ]
+
+
+def first_after(t, x, level, direction, time, what):
+    found = measure.edges(t, x, level, direction)
+    found = found[found > time]
+    if len(found) == 0:
+        raise Failure(f"no {direction} of {what} after {time} s")
+    return found[0]
 
 
 def step(table, args):
     vdd = supply(args)
-    t, outd, phi = columns(table, "time", "outd", "phi")
+    t, outd, phi, hold, outcm = columns(table, "time", "outd", "phi", "hold", "outcm")
     samples = samples_of(table, vdd)
 
     rises = measure.edges(t, phi, vdd / 2, "rise")
@@ -103,7 +117,18 @@ def step(table, args):
     value, settled = measure.settle_ns(t, outd, t0, t1, later[0].value)
     if not settled:
         print(f"note: output still outside the band at the end of tracking ({t1} s)", file=sys.stderr)
-    return [("settle_ns", value), ("settled", int(settled))]
+
+    # the hold phase that takes the sample judged above
+    rise = first_after(t, hold, vdd / 2, "rise", t1, "hold")
+    fall = later[0].time
+    if fall < rise:
+        raise Failure(f"sample at {fall} s comes before hold rises at {rise} s")
+    return [
+        ("settle_ns", value),
+        ("settled", int(settled)),
+        ("cm_end_mv", measure.cm_offset_mv(t, outcm, t1, args.vcm)),
+        ("hold_recovery_ns", measure.hold_recovery_ns(t, outd, rise, fall)),
+    ]
 
 
 def wake(table, args):
@@ -123,11 +148,60 @@ def func(table, args):
     return [("error_mv", error), ("samples", count)]
 
 
+def range_change(table, args):
+    if args.release is None:
+        raise Failure("range needs --release")
+    vdd = supply(args)
+    t, outp, outn, fast = columns(table, "time", "outp", "outn", "fast")
+    samples = samples_of(table, vdd, with_level=True)
+
+    changes = np.sort(np.concatenate([measure.edges(t, fast, vdd / 2, direction) for direction in ("rise", "fall")]))
+    changes = changes[changes > args.release]
+    if len(changes) == 0:
+        raise Failure(f"FAST does not change after {args.release} s")
+
+    # a static gain error of a few mV is allowed by the function rows, so
+    # READY is judged against the level that each range settles to
+    bad = measure.segment_bad(samples, np.concatenate([[args.release], changes]))
+
+    low, high = measure.extremes(t, [outp, outn], args.release)
+    return [
+        ("range_bad_samples", bad),
+        ("level_bad_samples", measure.level_bad(samples)),
+        ("ready_samples", len(measure.ready_values(samples))),
+        ("out_min_v", low),
+        ("out_max_v", high),
+    ]
+
+
+def fullscale(table, args):
+    if not args.levels:
+        raise Failure("fullscale needs --levels")
+    samples = samples_of(table, supply(args), with_level=True)
+    error, count = measure.level_errors_mv(samples, args.levels)
+    return [("fullscale_error_mv", error), ("samples", count)]
+
+
 def offset(table, args):
     return [("offset_mv", measure.offset_mv(samples_of(table, supply(args))))]
 
 
-BENCHES = {"sfdr": sfdr, "step": step, "wake": wake, "func": func, "offset": offset}
+BENCHES = {
+    "sfdr": sfdr,
+    "step": step,
+    "wake": wake,
+    "func": func,
+    "offset": offset,
+    "range": range_change,
+    "fullscale": fullscale,
+}
+
+
+def levels(text):
+    try:
+        return [float(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"levels {text!r} are not numbers separated by commas")
 
 
 def parse(argv):
@@ -139,6 +213,7 @@ def parse(argv):
     parser.add_argument("--release", type=float)
     parser.add_argument("--vcm", type=float, default=0.9)
     parser.add_argument("--bin", type=int)
+    parser.add_argument("--levels", type=levels)
     return parser.parse_args(argv)
 
 

@@ -4,13 +4,22 @@ import pytest
 from righolt.measure import (
     Sample,
     cm_error_mv,
+    cm_offset_mv,
     edges,
+    extremes,
     func_error,
+    harmonic_bin,
+    harmonic_dbc,
     held_samples,
+    hold_recovery_ns,
+    level_bad,
+    level_errors_mv,
     offset_mv,
     ready_bad,
+    segment_bad,
     settle_ns,
     sfdr_dbc,
+    spur_bin,
     wake_ns,
 )
 
@@ -126,6 +135,53 @@ def test_sfdr_rejects_short_or_non_finite_records():
         sfdr_dbc(tone(0.8, 7), bin=33)
 
 
+# harmonics and spurs
+
+def test_harmonic_bins_fold_into_the_first_nyquist_zone():
+    assert [harmonic_bin(order, 7, 64) for order in (2, 3, 5)] == [14, 21, 29]
+    assert [harmonic_bin(order, 25, 64) for order in (2, 3)] == [14, 11]
+    assert harmonic_bin(2, 16, 64) == 32
+    assert harmonic_bin(4, 16, 64) == 0
+
+
+def test_harmonics_in_dbc_in_either_order():
+    for second, third in [(-65.0, -72.0), (-72.0, -65.0)]:
+        x = tone(0.8, 7) + tone(0.8 * 10 ** (second / 20), 14, phase=0.7) + tone(0.8 * 10 ** (third / 20), 21)
+        assert harmonic_dbc(x, 2) == pytest.approx(second, abs=0.05)
+        assert harmonic_dbc(x, 3, bin=7) == pytest.approx(third, abs=0.05)
+
+
+def test_folded_harmonics_of_a_high_tone():
+    x = tone(0.8, 25) + tone(0.8 * 10 ** (-61 / 20), 14) + tone(0.8 * 10 ** (-68 / 20), 11, phase=1.4)
+    assert harmonic_dbc(x, 2, bin=25) == pytest.approx(-61.0, abs=0.05)
+    assert harmonic_dbc(x, 3, bin=25) == pytest.approx(-68.0, abs=0.05)
+
+
+def test_harmonic_on_dc_or_on_the_fundamental_fails():
+    x = tone(0.8, 16) + tone(0.01, 5)
+    with pytest.raises(ValueError):
+        harmonic_dbc(x, 4, bin=16)
+    with pytest.raises(ValueError):
+        harmonic_dbc(x, 3, bin=16)
+
+
+def test_spur_bin_is_the_largest_spur_in_either_order():
+    for low, high in [(-70.0, -75.0), (-75.0, -70.0)]:
+        x = 0.4 + tone(0.8, 7) + tone(0.8 * 10 ** (low / 20), 14) + tone(0.8 * 10 ** (high / 20), 29)
+        assert spur_bin(x, bin=7) == (14 if low > high else 29)
+        assert spur_bin(x) == (14 if low > high else 29)
+
+
+def test_spur_bin_at_nyquist():
+    x = tone(0.8, 7) + 1e-3 * (-1.0) ** np.arange(64) + tone(1e-4, 21)
+    assert spur_bin(x) == 32
+
+
+def test_spur_bin_needs_a_spur():
+    with pytest.raises(ValueError):
+        spur_bin([1, 0, -1, 0, 1, 0, -1, 0], bin=2)
+
+
 # settling
 
 def test_settle_of_an_exponential_from_either_side():
@@ -159,6 +215,43 @@ def test_settle_never_outside():
     t = irregular_grid(100 * NS)
     outd = pwl(t, [(0, 0.5), (5 * NS, 0.2), (70 * NS, 0.2), (75 * NS, 0.5)])
     assert settle_ns(t, outd, 10 * NS, 60 * NS, 0.2) == (0.0, True)
+
+
+# hold recovery
+
+def test_hold_recovery_from_either_side():
+    t = irregular_grid(100 * NS, 6000)
+    tau = 3 * NS
+    rise, fall = 20 * NS, 70 * NS
+    for sign in (1, -1):
+        outd = 0.5 - sign * 0.3 * np.exp(-np.clip(t - rise, 0, None) / tau)
+        residual = 0.3 * np.exp(-(fall - 1 * NS - rise) / tau)
+        expected = 3 * np.log(0.3 / (0.001 + residual))
+        assert hold_recovery_ns(t, outd, rise, fall) == pytest.approx(expected, abs=0.02)
+
+
+def test_hold_recovery_refers_to_the_sample_not_the_end_of_hold():
+    # the output moves 5 mV after the sample instant, which must not count
+    t = irregular_grid(100 * NS, 6000, points=[69 * NS, 69.5 * NS])
+    outd = pwl(t, [(0, 0.2), (20 * NS, 0.2), (25 * NS, 0.1), (30 * NS, 0.2), (69 * NS, 0.2),
+                   (69.5 * NS, 0.205), (100 * NS, 0.205)])
+    assert hold_recovery_ns(t, outd, 20 * NS, 70 * NS) == pytest.approx(10 - 5 * 0.001 / 0.1, abs=1e-6)
+
+
+def test_hold_recovery_needs_the_rise_before_the_sample():
+    t = irregular_grid(100 * NS)
+    with pytest.raises(ValueError):
+        hold_recovery_ns(t, np.zeros_like(t), 69.5 * NS, 70 * NS)
+
+
+def test_cm_offset_is_unsigned_and_in_mv():
+    t = irregular_grid(100 * NS, points=[40 * NS, 60 * NS])
+    outcm = pwl(t, [(0, 0.9), (40 * NS, 0.95), (60 * NS, 0.87), (100 * NS, 0.87)])
+    assert cm_offset_mv(t, outcm, 40 * NS) == pytest.approx(50.0)
+    assert cm_offset_mv(t, outcm, 60 * NS) == pytest.approx(30.0)
+    assert cm_offset_mv(t, outcm, 60 * NS, vcm=0.85) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        cm_offset_mv(t, outcm, 120 * NS)
 
 
 # wake
@@ -241,3 +334,60 @@ def test_offset_is_signed_and_skips_the_first_ready_sample():
 def test_offset_needs_two_ready_samples():
     with pytest.raises(ValueError):
         offset_mv(samples([0.3, -0.05], [0, 1]))
+
+
+# range change and full scale
+
+def levelled(values, levels, ready, start=150 * NS, period=100 * NS):
+    return [Sample(start + k * period, v, bool(r), l) for k, (v, l, r) in enumerate(zip(values, levels, ready))]
+
+
+def test_level_bad_counts_ready_samples_off_their_level():
+    record = levelled([0.5, 0.5012, 0.4995, 0.4985, 0.3, 0.5], [0.5, 0.5, 0.5, 0.5, 0.5, np.nan], [1, 1, 1, 1, 0, 1])
+    assert level_bad(record) == 2
+    assert level_bad(record, tolerance=2e-3) == 0
+    with pytest.raises(ValueError):
+        level_bad(levelled([0.5, 0.5], [0.5, np.nan], [0, 1]))
+
+
+def test_segment_bad_judges_each_range_against_its_own_end():
+    values = [0.495, 0.4962, 0.495, 0.2, 0.498, 0.4981, 0.4998, 0.4, 0.4952, 0.4949]
+    ready = [1, 1, 1, 0, 1, 1, 1, 0, 1, 1]
+    record = levelled(values, [0.5] * 10, ready)
+    # segments start at 400 ns and 800 ns
+    assert segment_bad(record, [100 * NS, 400 * NS, 800 * NS]) == 3
+    assert segment_bad(record, [100 * NS]) == 4
+
+
+def test_segment_without_a_ready_sample_fails():
+    record = levelled([0.5] * 6, [0.5] * 6, [1, 1, 0, 0, 1, 1])
+    with pytest.raises(ValueError):
+        segment_bad(record, [100 * NS, 320 * NS, 400 * NS])
+
+
+def test_level_errors_take_the_worst_in_either_order():
+    for first, second in [(0.004, -0.009), (-0.009, 0.004)]:
+        record = levelled([0.8 + first, 0.8, -0.8 + second, -0.8, -0.5], [0.8, 0.8, -0.8, -0.8, -0.8],
+                          [1, 1, 1, 1, 0])
+        assert level_errors_mv(record, [0.8, -0.8]) == (pytest.approx(9.0), 4)
+
+
+def test_level_errors_need_every_level_and_no_other():
+    record = levelled([0.8, 0.8, -0.8], [0.8, 0.8, -0.8], [1, 1, 0])
+    with pytest.raises(ValueError):
+        level_errors_mv(record, [0.8, -0.8])
+    record = levelled([0.8, 0.3, -0.8], [0.8, 0.3, -0.8], [1, 1, 1])
+    with pytest.raises(ValueError):
+        level_errors_mv(record, [0.8, -0.8])
+
+
+def test_extremes_after_start_in_either_order():
+    t = np.linspace(0, 100 * NS, 1001)
+    early = pwl(t, [(0, 0.0), (10 * NS, 1.8), (20 * NS, 0.9), (100 * NS, 0.9)])
+    dips = pwl(t, [(0, 0.9), (50 * NS, 0.9), (60 * NS, 0.12), (70 * NS, 0.9), (100 * NS, 0.9)])
+    peaks = pwl(t, [(0, 0.9), (40 * NS, 0.9), (45 * NS, 1.71), (50 * NS, 0.9), (100 * NS, 0.9)])
+    assert extremes(t, [early + dips - 0.9, peaks], 30 * NS) == (pytest.approx(0.12), pytest.approx(1.71))
+    assert extremes(t, [peaks, early + dips - 0.9], 30 * NS) == (pytest.approx(0.12), pytest.approx(1.71))
+    assert extremes(t, [early], 0) == (pytest.approx(0.0), pytest.approx(1.8))
+    with pytest.raises(ValueError):
+        extremes(t, [early], 200 * NS)

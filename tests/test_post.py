@@ -79,10 +79,25 @@ def tone(amplitude, bin, n=64, phase=0.3):
 # figures
 
 def test_sfdr(tmp_path):
-    record = tone(0.8, 7) + tone(0.8 * 10 ** (-70 / 20), 21, phase=1.0)
+    record = tone(0.8, 7) + tone(0.8 * 10 ** (-70 / 20), 21, phase=1.0) + tone(0.8 * 10 ** (-76 / 20), 14)
     write_run(tmp_path / "run.dat", clocked(np.concatenate([np.full(6, 0.5), record]), ready_from=3))
     assert figures(post("sfdr", directory=tmp_path))["sfdr_dbc"] == pytest.approx(70.0, abs=0.1)
-    assert figures(post("sfdr", "--bin", "7", directory=tmp_path))["sfdr_dbc"] == pytest.approx(70.0, abs=0.1)
+    result = figures(post("sfdr", "--bin", "7", directory=tmp_path))
+    assert result["sfdr_dbc"] == pytest.approx(70.0, abs=0.1)
+    assert result["hd2_dbc"] == pytest.approx(-76.0, abs=0.1)
+    assert result["hd3_dbc"] == pytest.approx(-70.0, abs=0.1)
+    assert result["spur_bin"] == 21
+
+
+def test_sfdr_spur_off_the_harmonics(tmp_path):
+    record = tone(0.8, 7) + tone(0.8 * 10 ** (-66 / 20), 30) + tone(0.8 * 10 ** (-80 / 20), 14) \
+        + tone(0.8 * 10 ** (-71 / 20), 21)
+    write_run(tmp_path / "run.dat", clocked(np.concatenate([np.full(4, 0.5), record]), ready_from=2))
+    result = figures(post("sfdr", "--bin", "7", directory=tmp_path))
+    assert result["sfdr_dbc"] == pytest.approx(66.0, abs=0.1)
+    assert result["hd2_dbc"] == pytest.approx(-80.0, abs=0.1)
+    assert result["hd3_dbc"] == pytest.approx(-71.0, abs=0.1)
+    assert result["spur_bin"] == 30
 
 
 def test_sfdr_needs_64_ready_samples(tmp_path):
@@ -116,7 +131,7 @@ def test_wake(tmp_path):
     assert result["cm_error_mv"] == pytest.approx(3.1, abs=1e-3)
 
 
-def step_run(values, tau):
+def step_run(values, tau, dip=0.0, tau_hold=2 * NS):
     columns = clocked(values, dense=True)
     time = columns["time"]
 
@@ -126,7 +141,16 @@ def step_run(values, tau):
     old = np.where(start >= 1, np.asarray(values)[start - 1], 0.0)
     since = time - (start * PERIOD + 10.25 * NS)
     columns["outd"] = new + (old - new) * np.exp(-np.clip(since, 0, None) / tau)
+
+    # the next stage pulls the output by dip when hold rises at 60.25 ns
+    held = time - (start * PERIOD + 60.25 * NS)
+    columns["outd"] -= np.where((start >= 0) & (held > 0), dip * np.exp(-np.clip(held, 0, None) / tau_hold), 0.0)
     return columns
+
+
+def recovery_ns(dip, tau_hold):
+    residual = abs(dip) * np.exp(-29 / tau_hold)
+    return tau_hold * np.log(abs(dip) / (1e-3 + residual))
 
 
 def test_step(tmp_path):
@@ -138,11 +162,133 @@ def test_step(tmp_path):
     assert result["settle_ns"] == pytest.approx(4 * np.log(400), abs=0.05)
 
 
+def test_step_common_mode_at_the_end_of_track(tmp_path):
+    # the track phase after 150 ns ends at 250.25 ns
+    for end, later in [(0.012, -0.030), (-0.030, 0.012)]:
+        columns = step_run([0.1, -0.5, 0.5, 0.1], 4 * NS)
+        columns["outcm"] = 0.9 + np.interp(columns["time"], [0, 240 * NS, 245 * NS, 255 * NS, 260 * NS, 1],
+                                           [0.05, 0.05, end, end, later, later])
+        write_run(tmp_path / "run.dat", columns)
+        result = figures(post("step", "--after", "150e-9", directory=tmp_path))
+        assert result["cm_end_mv"] == pytest.approx(abs(end) * 1e3, abs=1e-3)
+        result = figures(post("step", "--after", "150e-9", "--vcm", "0.91", directory=tmp_path))
+        assert result["cm_end_mv"] == pytest.approx(abs(end - 0.01) * 1e3, abs=1e-3)
+
+
+def test_step_hold_recovery(tmp_path):
+    for dip, tau_hold in [(0.3, 2 * NS), (-0.05, 5 * NS)]:
+        write_run(tmp_path / "run.dat", step_run([0.1, -0.5, 0.5, 0.1], 4 * NS, dip=dip, tau_hold=tau_hold))
+        result = figures(post("step", "--after", "150e-9", directory=tmp_path))
+        assert result["hold_recovery_ns"] == pytest.approx(recovery_ns(dip, tau_hold / NS), abs=0.02)
+        assert result["settle_ns"] == pytest.approx(4 * np.log(1000), abs=0.05)
+
+
 def test_step_not_settled(tmp_path):
     write_run(tmp_path / "run.dat", step_run([0.1, -0.5, 0.5, 0.1], 15 * NS))
     result = post("step", "--after", "150e-9", directory=tmp_path)
-    assert figures(result) == {"settle_ns": pytest.approx(40.0, abs=1e-3), "settled": 0}
+    assert figures(result) == {"settle_ns": pytest.approx(40.0, abs=1e-3), "settled": 0,
+                               "cm_end_mv": pytest.approx(0.0, abs=1e-3),
+                               "hold_recovery_ns": pytest.approx(15 * np.log(1 / (1e-3 + np.exp(-79 / 15))) - 50,
+                                                                 abs=0.05)}
     assert "note:" in result.stderr
+
+
+def test_step_needs_its_hold_phase(tmp_path):
+    columns = step_run([0.1, -0.5, 0.5, 0.1], 4 * NS)
+    late = columns["time"] < 255 * NS
+    write_run(tmp_path / "run.dat", {name: values[late] for name, values in columns.items()})
+    assert_fails(post("step", "--after", "150e-9", directory=tmp_path))
+    columns = step_run([0.1, -0.5, 0.5, 0.1], 4 * NS)
+    del columns["outcm"]
+    write_run(tmp_path / "run.dat", columns)
+    assert_fails(post("step", "--after", "150e-9", directory=tmp_path))
+
+
+# range change and full scale
+
+def range_run(values, ready, fast_edges, rails=((0.12, 1.71), (0.0, 1.8))):
+    # ready is given per period as (from, to) in periods; fast changes at the
+    # listed times; outn dips to the first rail pair after 30 ns and both
+    # outputs touch the second pair before 30 ns
+    columns = clocked(values, levels=np.full(len(values), 0.5), ready_from=len(values))
+    time = columns["time"]
+    points = [(0, 0)]
+    for start, end in ready:
+        points += [(start * PERIOD, 0), (start * PERIOD + EDGE, VDD), (end * PERIOD, VDD), (end * PERIOD + EDGE, 0)]
+    columns["ready"] = np.interp(time, *zip(*points))
+    level = VDD
+    points = [(0, VDD)]
+    for edge in fast_edges:
+        points += [(edge, level), (edge + EDGE, VDD - level)]
+        level = VDD - level
+    columns["fast"] = np.interp(time, *zip(*points))
+    (low, high), (early_low, early_high) = rails
+    columns["outp"] = np.interp(time, [0, 10 * NS, 20 * NS, 30 * NS, 600 * NS, 610 * NS, 620 * NS, 2 * 1e-6],
+                                [early_high, early_high, 0.9, 0.9, 0.9, high, 0.9, 0.9])
+    columns["outn"] = np.interp(time, [0, 10 * NS, 20 * NS, 30 * NS, 500 * NS, 510 * NS, 520 * NS, 2 * 1e-6],
+                                [early_low, early_low, 0.9, 0.9, 0.9, low, 0.9, 0.9])
+    return columns
+
+
+RANGE_VALUES = [0, 0.4965, 0.4956, 0.4950, 0.2, 0.1, 0.4972, 0.4981, 0.4995, 0.3, 0.1, 0.4945, 0.4951]
+RANGE_READY = [(1, 4), (6, 9), (11, 13)]
+
+
+def test_range(tmp_path):
+    write_run(tmp_path / "run.dat", range_run(RANGE_VALUES, RANGE_READY, [410 * NS, 910 * NS]))
+    result = figures(post("range", "--release", "30e-9", directory=tmp_path))
+    assert result["range_bad_samples"] == 3
+    assert result["level_bad_samples"] == 7
+    assert result["ready_samples"] == 8
+    assert result["out_min_v"] == pytest.approx(0.12, abs=1e-3)
+    assert result["out_max_v"] == pytest.approx(1.71, abs=1e-3)
+
+
+def test_range_rails_in_either_order(tmp_path):
+    write_run(tmp_path / "run.dat", range_run(RANGE_VALUES, RANGE_READY, [410 * NS, 910 * NS],
+                                              rails=((0.3, 1.52), (0.05, 1.75))))
+    result = figures(post("range", "--release", "30e-9", directory=tmp_path))
+    assert (result["out_min_v"], result["out_max_v"]) == (pytest.approx(0.3, abs=1e-3), pytest.approx(1.52, abs=1e-3))
+    result = figures(post("range", "--release", "0", directory=tmp_path))
+    assert (result["out_min_v"], result["out_max_v"]) == (pytest.approx(0.05, abs=1e-3), pytest.approx(1.75, abs=1e-3))
+
+
+def test_range_needs_ready_in_every_range(tmp_path):
+    write_run(tmp_path / "run.dat", range_run(RANGE_VALUES, [(1, 4), (11, 13)], [410 * NS, 910 * NS]))
+    assert_fails(post("range", "--release", "30e-9", directory=tmp_path))
+
+
+def test_range_needs_a_fast_change_and_a_release(tmp_path):
+    write_run(tmp_path / "run.dat", range_run(RANGE_VALUES, RANGE_READY, []))
+    assert_fails(post("range", "--release", "30e-9", directory=tmp_path))
+    write_run(tmp_path / "run.dat", range_run(RANGE_VALUES, RANGE_READY, [410 * NS, 910 * NS]))
+    assert_fails(post("range", directory=tmp_path))
+    assert_fails(post("range", "--release", "1.2e-6", directory=tmp_path))
+    columns = range_run(RANGE_VALUES, RANGE_READY, [410 * NS, 910 * NS])
+    del columns["outn"]
+    write_run(tmp_path / "run.dat", columns)
+    assert_fails(post("range", "--release", "30e-9", directory=tmp_path))
+
+
+def fullscale_run(errors):
+    levels = np.array([0.8] * 4 + [-0.8] * 3)
+    return clocked(levels + np.asarray(errors), levels=levels, ready_from=2)
+
+
+def test_fullscale_in_either_order(tmp_path):
+    for first, second in [(0.0043, -0.0091), (-0.0091, 0.0043)]:
+        write_run(tmp_path / "run.dat", fullscale_run([0.3, 0.05, first, 0.001, 0.002, second, 0]))
+        result = figures(post("fullscale", "--levels", "0.8,-0.8", directory=tmp_path))
+        assert result["fullscale_error_mv"] == pytest.approx(9.1, abs=1e-3)
+        assert result["samples"] == 5
+
+
+def test_fullscale_needs_every_level(tmp_path):
+    write_run(tmp_path / "run.dat", fullscale_run([0.3, 0.05, 0.002, 0.001, 0.002, 0.001, 0]))
+    assert_fails(post("fullscale", "--levels", "0.8,-0.8,0.3", directory=tmp_path))
+    assert_fails(post("fullscale", "--levels", "0.8", directory=tmp_path))
+    assert_fails(post("fullscale", "--levels", "0.8,high", directory=tmp_path))
+    assert_fails(post("fullscale", directory=tmp_path))
 
 
 # failures
