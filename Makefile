@@ -13,13 +13,41 @@ CORNERS := $(shell sed -n 's/^name = "\(\($(CORNER)\)\(_[a-z]*\)\?\)"$$/\1/p' si
 RANGE = $(if $(shell grep -l '{fast' benches/$(BENCH).sp 2>/dev/null),--at fast=$(FAST_AT))
 FAST_AT := $(if $(filter fast,$(MODE)),1,$(if $(filter slow,$(MODE)),0,$(error MODE must be fast or slow)))
 
-.PHONY: sim test unit rtl setup clean
+.PHONY: sim test unit rtl setup clean crossings
 
 sim: setup rtl
 	@test -n "$(CORNERS)" || { echo "no corner named $(CORNER)"; exit 1; }
 	@for corner in $(CORNERS); do \
 	    signoff sim signoff/righolt.toml $(BENCH) --corner $$corner $(RANGE) || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# from a scratch configuration; make -j2 crossings runs two at once
+CROSSINGS := $(shell python3 scripts/crossings.py --names)
+CROSSING_BENCHES := loop.fast loop.slow func.fast func.slow pd.fast
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).txt))
+
+# a missed row is a result here: every run is kept with its exit status,
+# and the target fails at the end if any run missed a row or gave no value
+crossings: build/crossings/figures.txt
+	@if grep -q '^exit status [1-9]' $<; then \
+	    echo "crossings: some runs missed a row or gave no value, see $<"; exit 1; \
+	fi
+
+build/crossings/figures.txt: $(CROSSING_RUNS)
+	cat $^ > $@
+
+build/crossings.toml: scripts/crossings.py
+	mkdir -p build
+	python3 scripts/crossings.py $@
+
+# pd takes no range parameter
+build/crossings/%.txt: build/crossings.toml build/rtl/righolt_seq.spice | setup
+	@mkdir -p build/crossings
+	signoff sim build/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) -j 1 \
+	    $(if $(filter pd,$(word 2,$(subst ., ,$*))),,--at fast=$(if $(filter fast,$(word 3,$(subst ., ,$*))),1,0)) \
+	    --out build/crossings/$* > $@.part; echo "exit status $$?" >> $@.part
+	mv $@.part $@
 
 test: unit rtl
 	@for config in $(CONFIGS); do \
