@@ -42,7 +42,8 @@ build/crossings.toml: scripts/crossings.py
 	python3 scripts/crossings.py $@
 
 # pd takes no range parameter
-build/crossings/%.txt: build/crossings.toml build/rtl/righolt_seq.spice | setup
+build/crossings/%.txt: build/crossings.toml build/rtl/righolt_seq.spice signoff/righolt.toml \
+        $(wildcard circuits/*.spice benches/*.sp benches/*.spice righolt/*.py) | setup
 	@mkdir -p build/crossings
 	signoff sim build/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) -j 1 \
 	    $(if $(filter pd,$(word 2,$(subst ., ,$*))),,--at fast=$(if $(filter fast,$(word 3,$(subst ., ,$*))),1,0)) \
