@@ -1,5 +1,10 @@
 * righolt loop: tracking and common-mode loop gain in every load state
 .include ../circuits/righolt.spice
+.include ../circuits/righolt_bias.spice
+.include ../circuits/righolt_fgate.spice
+.include ../circuits/righolt_stage2.spice
+.include ../circuits/righolt_cmfb.spice
+.include ../circuits/righolt_clkgen.spice
 .include fixture.spice
 
 * The analog blocks wired as in righolt_analog, with the sequencer's settled
