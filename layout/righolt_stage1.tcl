@@ -2,24 +2,26 @@
 
 # transistor sizes: finger width, length, fingers (um)
 set mos_sizes {
-    m1  4   2    6
-    m2  4   2    6
-    m3  4   2    6
-    m4  4   2    6
-    t1p 4   1    6
-    t1n 4   1    6
-    t2p 4   1    6
-    t2n 4   1    6
+    m1  6   2    8
+    m2  6   2    8
+    m3  6   2    8
+    m4  6   2    8
+    t1p 12  2    4
+    t1n 12  2    4
+    t2p 12  2    4
+    t2n 12  2    4
     m5  15  1.4  24
     m6  15  1.4  24
+    m11 18  3    8
+    m12 18  3    8
 }
 
 # resistor sizes: width, segment length, series segments (um)
 set res_sizes {
-    rs1 1.41  2.5  2
-    rs2 1.41  2.5  2
-    ra  0.35  9    4
-    rb  0.35  9    4
+    rs1 1.41  2.25  2
+    rs2 1.41  2.25  2
+    ra  0.35  9     4
+    rb  0.35  9     4
 }
 
 # connections: drain gate source, or the two ends of a resistor
@@ -34,6 +36,8 @@ set mos_nets {
     t2n {S2N VBN VSS}
     m5  {A Y VDD}
     m6  {B Y VDD}
+    m11 {A VBP VDD}
+    m12 {B VBP VDD}
 }
 set res_nets {
     rs1 {S1P S1N}
@@ -49,19 +53,20 @@ set arrays {
     input  nfet {m1 m2 m3 m4}     4
     load   res  {ra rb}           1
     diode  pfet {m5 m6}           4
+    bleed  pfet {m11 m12}         2
 }
 
 # metal3 columns outside the rings, outermost first; nets in one column must
 # not overlap in height, and Y and VBN run on both sides
-set left_columns  {FG2P {FG1P VBN} S2P {S1P Y} A}
-set right_columns {FG2N {FG1N VBN} S2N {S1N Y} B}
-set ports {FG1P FG1N FG2P FG2N VBN A B Y VDD VSS}
+set left_columns  {{FG2P VBP} {FG1P VBN} S2P {S1P Y} A}
+set right_columns {{FG2N VBP} {FG1N VBN} S2N {S1N Y} B}
+set ports {FG1P FG1N FG2P FG2N VBN VBP A B Y VDD VSS}
 
 set unit_gap 0.6
 set res_gap 1.0
 set ring_width 0.5
 set ring_margin 0.8
-set row_gap 1.0
+set row_gap 1.1
 set track_width 0.3
 set channel_pitch 0.7
 set column_pitch 0.8
