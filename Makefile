@@ -13,7 +13,7 @@ CORNERS := $(shell sed -n 's/^name = "\(\($(CORNER)\)\(_[a-z]*\)\?\)"$$/\1/p' si
 RANGE = $(if $(shell grep -l '{fast' benches/$(BENCH).sp 2>/dev/null),--at fast=$(FAST_AT))
 FAST_AT := $(if $(filter fast,$(MODE)),1,$(if $(filter slow,$(MODE)),0,$(error MODE must be fast or slow)))
 
-.PHONY: sim test unit rtl setup clean
+.PHONY: sim test unit rtl layout setup clean
 
 sim: setup rtl
 	@test -n "$(CORNERS)" || { echo "no corner named $(CORNER)"; exit 1; }
@@ -37,6 +37,13 @@ build/rtl/righolt_seq.v: rtl/righolt_seq.sv rtl/synth.tcl
 
 build/rtl/righolt_seq.spice: build/rtl/righolt_seq.v scripts/seq_spice.py
 	python3 scripts/seq_spice.py $< $@
+
+# rerun on every call, because a fault patches the script in a copy
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/righolt_stage1.tcl > build/layout/magic.log 2>&1 || { tail -5 build/layout/magic.log; exit 1; }
+	$(or $(PYTHON_EXE),python3) layout/png.py build/layout/righolt_stage1.gds build/layout/righolt_stage1.png
 
 setup: $(VENV)/.installed
 
