@@ -16,12 +16,14 @@ set mos_sizes {
     m12 18  3    8
 }
 
-# resistor sizes: width, segment length, series segments (um)
+# resistor sizes: width, segment length, series segments (um); each
+# segment adds its own head resistance in the kit's model, so the schematic's
+# single devices stay single (two halves of Rs simulate 21% high)
 set res_sizes {
-    rs1 1.41  2.25  2
-    rs2 1.41  2.25  2
-    ra  0.35  9     4
-    rb  0.35  9     4
+    rs1 1.41  4.5   1
+    rs2 1.41  4.5   1
+    ra  0.35  36    1
+    rb  0.35  36    1
 }
 
 # connections: drain gate source, or the two ends of a resistor
