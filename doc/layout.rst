@@ -147,8 +147,8 @@ schematic reached the tracking state in the same bench at tt (70.8 to 77.3
 degrees), but only by the path of ngspice's gmin stepping. A transient of
 the loop bench's common-mode copy with both loops closed and CLK high, run
 from both starting states, swings both outputs together between the rails
-with a period near 5 us in the fast range, for the schematic and for the
-extracted cell alike. In the slow range the same transient settles at
+in the fast range, with a period near 5 us for the schematic and near 2.5 us
+for the extracted cell. In the slow range the same transient settles at
 0.895 V. The fault therefore lies in the fast range's common-mode loop, not
 in the layout.
 
