@@ -70,19 +70,23 @@ Matching
 --------
 
 The transistor arrays are common centroid. Each row is mirrored about the
-array's vertical axis and every row of an array repeats the same order, so
-the two devices of each pair share one centroid in both directions. Each row
-ends in one dummy finger on each side, with gate, drain and source shorted to
-the ring.
+array's vertical axis, and every odd row swaps the neighbours of the row
+below, so each device of a pair takes both positions of every neighbouring
+slot pair. The script checks that every device's centroid lies at the
+array's centre and stops otherwise. Each row ends in one dummy finger on
+each side, with gate, drain and source shorted to the ring.
 
-=====  ==============================================
-Array  Order of every row (dummies not shown)
-=====  ==============================================
-tail   T1P T1N T2P T2N T2N T2P T1N T1P
-input  M1 M2 M3 M4 M4 M3 M2 M1
-diode  M5 M6 M6 M5 M5 M6 M6 M5 M5 M6 M6 M5
-bleed  M11 M12 M12 M11 M11 M12 M12 M11
-=====  ==============================================
+=====  =============================  =============================
+Array  Even rows (dummies not shown)  Odd rows
+=====  =============================  =============================
+tail   T1P T1N T2P T2N T2N T2P T1N    T1N T1P T2N T2P T2P T2N T1P
+       T1P                            T1N
+input  M1 M2 M3 M4 M4 M3 M2 M1        M2 M1 M4 M3 M3 M4 M1 M2
+diode  M5 M6 M6 M5 M5 M6 M6 M5 M5     M6 M5 M5 M6 M6 M5 M5 M6 M6
+       M6 M6 M5                       M5 M5 M6
+bleed  M11 M12 M12 M11 M11 M12 M12    M12 M11 M11 M12 M12 M11 M11
+       M11                            M12
+=====  =============================  =============================
 
 Each resistor pair is placed side by side between two dummies of the same
 width, whose ends are tied to the ring (dummy, Rs1, Rs2, dummy, and likewise

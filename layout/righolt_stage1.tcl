@@ -226,7 +226,30 @@ proc centroid_pattern {devices counts rows} {
     set columns [expr {$total / $rows}]
     set pattern {}
     for {set r 0} {$r < $rows} {incr r} {
-        lappend pattern [lrange $slots [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]]
+        set row [lrange $slots [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]]
+        if {$r % 2 && $columns % 2 == 0} {
+            set swapped {}
+            foreach {a b} $row {lappend swapped $b $a}
+            set row $swapped
+        }
+        lappend pattern $row
+    }
+
+    # every centroid after the swap in odd rows
+    foreach device $devices {
+        set x 0
+        set y 0
+        for {set r 0} {$r < $rows} {incr r} {
+            set c 0
+            foreach slot [lindex $pattern $r] {
+                if {$slot eq $device} {
+                    set x [expr {$x + 2 * $c - ($columns - 1)}]
+                    set y [expr {$y + 2 * $r - ($rows - 1)}]
+                }
+                incr c
+            }
+        }
+        if {$x != 0 || $y != 0} {error "$device is off centre in $pattern"}
     }
     return $pattern
 }
