@@ -70,9 +70,8 @@ Matching
 --------
 
 The transistor arrays are common centroid. Each row is mirrored about the
-array's vertical axis, and every odd row swaps the neighbours of the row
-below, so each device of a pair takes both positions of every neighbouring
-slot pair. The script checks that every device's centroid lies at the
+array's vertical axis, and the devices of each neighbouring pair trade
+places from one row to the next. The script checks that every device's centroid lies at the
 array's centre and stops otherwise. Each row ends in one dummy finger on
 each side, with gate, drain and source shorted to the ring.
 
