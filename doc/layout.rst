@@ -71,9 +71,9 @@ Matching
 
 The transistor arrays are common centroid. Each row is mirrored about the
 array's vertical axis, and the devices of each neighbouring pair trade
-places from one row to the next. The script checks that every device's centroid lies at the
-array's centre and stops otherwise. Each row ends in one dummy finger on
-each side, with gate, drain and source shorted to the ring.
+places from one row to the next. The script checks that every device's
+centroid lies at the array's centre and stops otherwise. Each row ends in one
+dummy finger on each side, with gate, drain and source shorted to the ring.
 
 =====  =============================  =============================
 Array  Even rows (dummies not shown)  Odd rows
@@ -99,7 +99,7 @@ Verification
 
 The figures below come from one ``signoff run -j 2
 signoff/righolt_core.toml`` on the committed script after ``make layout``.
-``make layout`` takes about 2 s and the run about 10 minutes.
+``make layout`` takes about 2 s and the run took 11.5 minutes.
 
 =====================================  =====================================
 Check                                  Result
@@ -120,40 +120,43 @@ former estimates of 10 fF at A, B and Y and 3 fF at the sources.
 ====================  =========================
 Net                   Wiring capacitance (fF)
 ====================  =========================
-A, B                  240, 247
+A, B                  244, 243
 Y                     166
-S1P, S1N, S2P, S2N    86 to 96
+S1P, S1N, S2P, S2N    89 to 93
 VBP, VBN              83, 59
 FG1P to FG2N          47 to 57
 ====================  =========================
 
 The phase margin row is measured on the loop bench with the extracted cell
 and the other blocks as schematics. The table gives the tracking loop's
-margin with the next stage's switch open and closed.
+margin with the next stage's switch open and closed. At ff_hot in the slow
+range the schematic gives 72.8 and 59.5 degrees in the same bench, so the
+layout's wiring costs about 3 degrees there.
 
 =========  ===================  ===================  ===================
 Corner     fast=0, open         fast=0, closed       fast=1
 =========  ===================  ===================  ===================
-tt         72.1                 62.1                 no value
-ss_cold    72.0                 75.1                 no value
+tt         72.0                 62.1                 no value
+ss_cold    71.9                 75.1                 no value
 ss_hot     69.9                 65.5                 no value
-ff_cold    73.1                 59.0                 no value
+ff_cold    73.0                 59.0                 no value
 ff_hot     69.7                 56.5                 no value
 =========  ===================  ===================  ===================
 
 In the fast range the bench's operating point is not the tracking state. At
 every corner the AC analysis starts from a point with both outputs near
 55 mV (tt) and CMC near 5 mV, the common-mode loop gain never crosses 0 dB,
-and the differential loop reads 110 to 141 degrees at 3.5 to 7.4 MHz, which
-signoff rejects because the common-mode measures found nothing. The
+and the differential loop reads 110 to 141 degrees at 3.5 to 7.4 MHz (at tt
+with the switch open it does not cross at all). Signoff rejects these runs
+because the measures found nothing. The
 schematic reached the tracking state in the same bench at tt (70.8 to 77.3
 degrees), but only by the path of ngspice's gmin stepping. A transient of
 the loop bench's common-mode copy with both loops closed and CLK high, run
 from both starting states, swings both outputs together between the rails
 in the fast range, with a period near 5 us for the schematic and near 2.5 us
 for the extracted cell. In the slow range the same transient settles at
-0.895 V. The fault therefore lies in the fast range's common-mode loop, not
-in the layout.
+0.895 V. The failure therefore lies in the fast range's common-mode loop
+and not in the layout.
 
 The planted layout fault (``tests/faults/stage1_open_drain.patch``) removes
 the via between the drain stripe of one M2 finger and the B track. The run
@@ -166,5 +169,8 @@ Not run
 Antenna rules and density rules were not checked, because the configuration
 does not ask for them. Wire resistance was not extracted (capacitance only).
 The main configuration (``signoff/righolt.toml``), whose loop, sfdr and step
-benches simulate this layout through its ``layout`` key, was not run with the
-layout in place. No mismatch run used the extracted netlist.
+benches simulate this layout through its ``layout`` key, was not run in full
+with the layout in place. Its loop bench was run once at tt in the slow range
+and took the extracted cell (72.1 and 62.1 degrees). No mismatch run and no
+run at the crossings of the specification's ranges used the extracted
+netlist.
