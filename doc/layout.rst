@@ -171,6 +171,6 @@ does not ask for them. Wire resistance was not extracted (capacitance only).
 The main configuration (``signoff/righolt.toml``), whose loop, sfdr and step
 benches simulate this layout through its ``layout`` key, was not run in full
 with the layout in place. Its loop bench was run once at tt in the slow range
-and took the extracted cell (72.1 and 62.1 degrees). No mismatch run and no
+and took the extracted cell (72.0 and 62.1 degrees). No mismatch run and no
 run at the crossings of the specification's ranges used the extracted
 netlist.
