@@ -50,7 +50,7 @@ build/crossings/%.txt: build/crossings.toml build/rtl/righolt_seq.spice signoff/
 	    --out build/crossings/$* > $@.part; echo "exit status $$?" >> $@.part
 	mv $@.part $@
 
-test: unit rtl
+test: unit rtl layout
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done

@@ -16,11 +16,11 @@
 * its capacitors; they set the DC point and vanish above 1 kHz.
 .subckt righolt_loopcut INP INN VCM IBIAS CLK FAST HX VDD INJP INJN INJC INJA OUTP OUTN
 + params: ld=1n cd=1e-18 lc=1n cc=1e-18 lf=1n cf=1e-18
-Xbias IBIAS FAST 0 0 VBN VBP VFG VDD 0 righolt_bias
+Xbias IBIAS FAST 0 0 VBN VFG VDD 0 righolt_bias
 Xfgate INP INN FBP FBN VCM VFG 0 VDD FG1P FG1N FG2P FG2N FGCM FGREF VDD 0 righolt_fgate
-Xstage1 FG1P FG1N FG2P FG2N VBN VBP A B Y VDD 0 righolt_stage1
+Xstage1 FG1P FG1N FG2P FG2N VBN A B Y VDD 0 righolt_stage1
 Xstage2 A B Y PHI PHINO VDD CMCI VBN OUTP OUTN VDD 0 righolt_stage2
-Xcmfb FGCM FGREF VBN FAST VDD OUTP OUTN VCM AF BF Y CMC VDD 0 righolt_cmfb
+Xcmfb FGCM FGREF VBN FAST VDD OUTP OUTN AF BF CMC VDD 0 righolt_cmfb
 Xclkgen CLK 0 PHI PHIB PHINO PHINOB HOLD CLKQ VDD 0 righolt_clkgen
 Cw_outp OUTP 0 30f
 Cw_outn OUTN 0 30f
@@ -159,13 +159,11 @@ foreach closed 0 1
   meas ac phw find ph_tw when db_tw=0 fall=last
   meas ac fs when db_ts=0 fall=last
   meas ac phs find ph_ts when db_ts=0 fall=last
-  meas ac ff when db_tf=0 fall=last
-  meas ac phf find ph_tf when db_tf=0 fall=last
   meas ac ff0 find db_tf at=10k
+  let peak = vecmax(db_tf)
   let pm = margin(phu)
   let pmw = margin(phw)
   let pms = margin(phs)
-  let pmf = margin(phf)
   echo "fu_track_{$state}_hz = $&fu"
   echo "pm_track_{$state}_deg = $&pm"
   echo "pm_deg = $&pm"
@@ -174,9 +172,18 @@ foreach closed 0 1
   echo "cm_pm_deg = $&pmw"
   echo "cm_slow_fc_track_{$state}_hz = $&fs"
   echo "cm_slow_pm_track_{$state}_deg = $&pms"
-  echo "cm_fast_fc_track_{$state}_hz = $&ff"
-  echo "cm_fast_pm_track_{$state}_deg = $&pmf"
   echo "cm_fast_gain_10k_{$state}_db = $&ff0"
+  echo "cm_fast_peak_track_{$state}_db = $&peak"
+
+  * the fast path alone need not reach 0 dB, which it does not in the
+  * slow range; its crossover and margin are printed where it does
+  if peak > 0
+    meas ac ff when db_tf=0 fall=last
+    meas ac phf find ph_tf when db_tf=0 fall=last
+    let pmf = margin(phf)
+    echo "cm_fast_fc_track_{$state}_hz = $&ff"
+    echo "cm_fast_pm_track_{$state}_deg = $&pmf"
+  end
 end
 
 * hold: a 10 uA common-mode step in each output 0.5 us into a long hold;

@@ -5,11 +5,11 @@ Xseq CLKQ PD FAST FGRST INSEL READY VDD VSS righolt_seq
 .ends righolt
 
 .subckt righolt_analog INP INN OUTP OUTN VCM IBIAS CLK FAST PD FGRST INSEL HOLD CLKQ VDD VSS
-Xbias IBIAS FAST PD FGRST VBN VBP VFG VDD VSS righolt_bias
+Xbias IBIAS FAST PD FGRST VBN VFG VDD VSS righolt_bias
 Xfgate INP INN OUTP OUTN VCM VFG FGRST INSEL FG1P FG1N FG2P FG2N FGCM FGREF VDD VSS righolt_fgate
-Xstage1 FG1P FG1N FG2P FG2N VBN VBP A B Y VDD VSS righolt_stage1
+Xstage1 FG1P FG1N FG2P FG2N VBN A B Y VDD VSS righolt_stage1
 Xstage2 A B Y PHI PHINO INSEL CMC VBN OUTP OUTN VDD VSS righolt_stage2
-Xcmfb FGCM FGREF VBN FAST INSEL OUTP OUTN VCM A B Y CMC VDD VSS righolt_cmfb
+Xcmfb FGCM FGREF VBN FAST INSEL OUTP OUTN A B CMC VDD VSS righolt_cmfb
 Xclkgen CLK PD PHI PHIB PHINO PHINOB HOLD CLKQ VDD VSS righolt_clkgen
 
 * estimated wiring between blocks
@@ -20,6 +20,5 @@ Cw_b B VSS 10f
 Cw_phi PHI VSS 10f
 Cw_phino PHINO VSS 10f
 Cw_vfg VFG VSS 30f
-Cw_vbp VBP VSS 10f
 Cw_cmc CMC VSS 10f
 .ends righolt_analog

@@ -1,5 +1,5 @@
 * righolt_cmfb
-.subckt righolt_cmfb FGCM FGREF VBN FAST INSEL OUTP OUTN VCM A B Y CMC VDD VSS
+.subckt righolt_cmfb FGCM FGREF VBN FAST INSEL OUTP OUTN A B CMC VDD VSS
 
 * fast path into the first stage
 
@@ -10,15 +10,39 @@ Xfc VDD FGCM SF VSS sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=2
 Xfa A FGREF SF VSS sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 Xfb B FGREF SF VSS sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* tail: 55 uA from VBN in both ranges, 32 uA more in the fast range only,
-* so the path scales by about 6:1 and the slow range pays little for it
-Xta SF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-Xtb TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
-Xts SF FAST TB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail: 27 uA in both ranges and 190 uA more in the fast range, so the
+* slow range, which needs a crossover near fu/8 only, pays little for it
+Xta SF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.6 as=1.6 pd=11.58 ps=11.58
+Xtb TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
+Xts SF FAST TB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* boost: a second stage on the same gates whose output X drives two more
+* halves at A and B, for DC gain below its zero (Rx, Cx near 3 MHz)
+Xg1 X FGCM SG VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xg2 XD FGREF SG VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xgt SG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgd XD XD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgo X XD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrx X XZ VSS sky130_fd_pr__res_high_po w=0.35 l=16
+Xcx XZ VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+Xha A X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xhb B X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* X and Cx start each release from X0, the halves' gate at a fifth of
+* their nominal current density, so the boost does not wind up while the
+* sense gates sit at reset
+Xr1 RP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xr2 RP RP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xr3 X0 RP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xr4 X0 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xxr X INSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xxz XZ INSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wiring
 Cw_sf SF VSS 10f
 Cw_tb TB VSS 3f
+Cw_x X VSS 5f
+Cw_sg SG VSS 3f
 
 * slow path on the sinks
 

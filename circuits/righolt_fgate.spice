@@ -23,11 +23,13 @@ Xc1p PLIP FG1P sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 Xf1p FG1P VSS sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
 Xc1n PLIN FG1N sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 Xf1n FG1N VSS sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
-* feedback gates cross over: FG2P from OUTN, FG2N from OUTP
+* feedback gates cross over: FG2P from OUTN, FG2N from OUTP; their fixed
+* plates are about 21 fF larger, which lowers k on this side by 2.3% and
+* returns the closed-loop gain lost to the finite loop gain at tt
 Xc2p PLON FG2P sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-Xf2p FG2P VSS sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+Xf2p FG2P VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 Xc2n PLOP FG2N sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-Xf2n FG2N VSS sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+Xf2n FG2N VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * common-mode sense and its dummy on VCM, k near 0.2
 Xcmp PLOP FGCM sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5

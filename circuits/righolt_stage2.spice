@@ -25,29 +25,28 @@ Xs2 B TRK GN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 Xs3 A HLD Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs4 B HLD Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output pfets, short L; about 235 uA at the VSG of the load pair, which
-* the bleeds lower
-Xm7 OUTP GP VDD VDD sky130_fd_pr__pfet_01v8 w=145 l=0.5 ad=42.05 as=42.05 pd=290.58 ps=290.58
-Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=145 l=0.5 ad=42.05 as=42.05 pd=290.58 ps=290.58
+* output pfets, short L; their current follows the VSG of the load pair
+Xm7 OUTP GP VDD VDD sky130_fd_pr__pfet_01v8 w=110 l=0.5 ad=31.9 as=31.9 pd=220.58 ps=220.58
+Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=110 l=0.5 ad=31.9 as=31.9 pd=220.58 ps=220.58
 
-* sinks: tail mirrors (240 uA) whose gates follow GP through Cb for the
-* first few ns of a slew (Rb Cb about 6 ns), so both output edges are
-* boosted and slewing injects little common-mode charge; the gates are
-* back on VBN well before the sample, and held there through hold so
-* that the next stage's charge meets a fixed sink
-Xm9b OUTP G9P VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* sinks: mirrors of VBN sized near the pfets' current at tt, whose gates
+* follow GP through Cb for the first few ns of a slew (Rb Cb about 6 ns),
+* so both output edges are boosted; in hold Rb is cut and the gates float,
+* so Cb no longer loads GP and each sink helps its pfet recover from the
+* next stage's charge
+Xm9b OUTP G9P VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
 Xcbp GP G9P sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xrbp VBN G9P VSS sky130_fd_pr__res_high_po w=0.35 l=4
-Xhbp G9P HLD VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xm10b OUTN G10N VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+Xrbp VBN RBP VSS sky130_fd_pr__res_high_po w=0.35 l=4
+Xsbp RBP TRK G9P VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xm10b OUTN G10N VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
 Xcbn GN G10N sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xrbn VBN G10N VSS sky130_fd_pr__res_high_po w=0.35 l=4
-Xhbn G10N HLD VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrbn VBN RBN VSS sky130_fd_pr__res_high_po w=0.35 l=4
+Xsbn RBN TRK G10N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* common-mode trim on CMC, about 40 uA near 0.9 V so that the wake-up tie
-* leaves the outputs close to VCM; small, so the loop crosses below the pole at Y
-Xm9a OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xm10a OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* slow common-mode trim on CMC; small, so the slow loop crosses well below
+* the fast one and stays damped in hold, where only it acts
+Xm9a OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xm10a OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 5 pF from Y to VDD damps the common-mode resonance between Y and the
 * Miller-multiplied outputs (2.5 MHz, +10 dB without it)

@@ -126,3 +126,73 @@ period-two cycle between 0.2 and 1.7 V and the function error reached
 212 mV. Both were dropped. Ccmc went from 4 to 6 pF instead, which brought
 the hold-state margin estimate from 50 to 53 degrees up to 57 to 60 degrees at
 tt and ff_cold.
+
+Common-mode loop of the degenerated stage
+-----------------------------------------
+
+Every figure in this section comes from the schematic at tt, fast range,
+from copies of the step, loop and sfdr decks that also save A, B, Y, GP,
+GN, CMC, FGCM, FGREF, VFG and the boost node X. The copies are not
+committed. Each attempt below changed one thing against the one before it
+unless it says otherwise.
+
+1. Fast path as a first cut (a pair on FGCM and FGREF, 87 uA tail, drains
+   at A and B). The output common mode cycled between 0.04 and 1.75 V
+   from the first track phase after INSEL, and the step bench gave a
+   common-mode error of 851 mV at the end of track. Turning the fast path
+   off, or removing the bleed sources, did not stop the cycle.
+2. Cause of the cycle, found in the waveforms and a DC sweep of the stage:
+   the VFG replica put the split tails 0.2 V above VSS, which is their
+   VDSAT at tt. When the output common mode falls, the feedback gates fall
+   by k times as much, the tails leave saturation, the feedback pair draws
+   less, A and B rise and the outputs fall further. With the feedback
+   gates 0.35 V low, A rose from 0.68 to 0.86 V (1.46 V with the bleeds).
+   The replica drop was raised to 0.33 V, after which the same sweep moves
+   A by 2 mV for a 0.1 V drop.
+3. With the fast path's tail raised to 218 uA (27 uA in the slow range)
+   the cycle stopped, but the common mode settled 330 mV low, because the
+   proportional path has a DC gain near one and the slow path, a 1 uA pair
+   into 6 pF, takes microseconds.
+4. A four times faster slow path settled the step in 22 ns and left the
+   common mode 100 mV low, but its hold-state margin estimate fell from 74
+   to 46 degrees. Sixteen times faster gave 7.5 degrees in hold. The slow
+   path therefore stays at 1 uA.
+5. A boost stage (a pair on the same gates, a mirror load, Rx and Cx at its
+   output X, and two 50 um2 halves at A and B on X) settled the step in 40
+   to 50 ns and held the common mode within about 55 mV. Its output has no
+   defined DC point, and in a later run X sat at 1.3 V, the halves carried
+   150 uA each and the supply rose to 2.05 mA. A resistor from X to a
+   replica level (gain near 10 and near 50) made the common mode worse and,
+   with the next change, cycled again.
+6. VFG was not settled when FGRST fell: the gates kept 1.07 to 1.09 V
+   against a final VFG of 1.144 V, with the copy at seven and at 21 times
+   the replica's current. The copy is now 21 times, and the remaining
+   55 mV error is open.
+7. Resetting X to a replica level while INSEL is low, with the sinks
+   resized so that the fixed share carries the pfets' current, brought the
+   period-two cycle back (0.22 to 0.85 V at successive samples). The same
+   circuit without the bleed sources M11 and M12, with M7 and M8 back at
+   W 110, does not cycle: settling 34.6 ns, hold recovery 13.6 ns, and the
+   common mode at the held samples after READY between 0.82 and 0.92 V.
+   The bleeds make A a high-impedance node for common-mode current
+   whenever the pair draws less than the bleed, which is what each
+   large-signal event did. They were removed, and the stage drawn without
+   them.
+
+Open after these attempts: the output common mode drifts 60 to 80 mV below
+VCM within a microsecond of READY at tt, the sensed error on FGCM and FGREF
+is a fifth of the real one (a gate offset of a few mV, read through kcm
+near 0.2), and at ss_cold the output common mode still collapses in the
+sfdr bench (26.8 dBc, the common mode between 0.08 and 1.16 V at the
+samples, A as low as 0.36 V), which is the headroom of V2 with the higher
+VFG.
+
+Hold recovery
+-------------
+
+With the sink gates clamped to VBN in hold, Cb (about 1 pF) loads GP, and
+the step bench recovered to 1 mV in 28 ns at tt. Removing the clamp made it
+43 ns, because Rb then restores the gates with a 6 ns tail during hold. Rb
+is now cut by a switch in hold and the gates float, so Cb no longer loads
+GP and each sink helps its pfet. Recovery fell to 12.7 to 15 ns at tt
+(about 2.5 ns time constant from a 0.33 to 0.44 V dip).

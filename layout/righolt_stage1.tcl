@@ -12,8 +12,6 @@ set mos_sizes {
     t2n 12  2    4
     m5  15  1.4  24
     m6  15  1.4  24
-    m11 18  3    8
-    m12 18  3    8
 }
 
 # resistor sizes: width, segment length, series segments (um); each
@@ -38,8 +36,6 @@ set mos_nets {
     t2n {S2N VBN VSS}
     m5  {A Y VDD}
     m6  {B Y VDD}
-    m11 {A VBP VDD}
-    m12 {B VBP VDD}
 }
 set res_nets {
     rs1 {S1P S1N}
@@ -55,14 +51,13 @@ set arrays {
     input  nfet {m1 m2 m3 m4}     4
     load   res  {ra rb}           1
     diode  pfet {m5 m6}           4
-    bleed  pfet {m11 m12}         2
 }
 
 # metal3 columns outside the rings, outermost first; nets in one column must
 # not overlap in height, and Y and VBN run on both sides
-set left_columns  {{FG2P VBP} {FG1P VBN} S2P {S1P Y} A}
-set right_columns {{FG2N VBP} {FG1N VBN} S2N {S1N Y} B}
-set ports {FG1P FG1N FG2P FG2N VBN VBP A B Y VDD VSS}
+set left_columns  {FG2P {FG1P VBN} S2P {S1P Y} A}
+set right_columns {FG2N {FG1N VBN} S2N {S1N Y} B}
+set ports {FG1P FG1N FG2P FG2N VBN A B Y VDD VSS}
 
 set unit_gap 0.6
 set res_gap 1.0
