@@ -13,7 +13,7 @@ CORNERS := $(shell sed -n 's/^name = "\(\($(CORNER)\)\(_[a-z]*\)\?\)"$$/\1/p' si
 RANGE = $(if $(shell grep -l '{fast' benches/$(BENCH).sp 2>/dev/null),--at fast=$(FAST_AT))
 FAST_AT := $(if $(filter fast,$(MODE)),1,$(if $(filter slow,$(MODE)),0,$(error MODE must be fast or slow)))
 
-.PHONY: sim test unit rtl setup clean
+.PHONY: sim test unit rtl layout setup clean crossings
 
 sim: setup rtl
 	@test -n "$(CORNERS)" || { echo "no corner named $(CORNER)"; exit 1; }
@@ -21,7 +21,36 @@ sim: setup rtl
 	    signoff sim signoff/righolt.toml $(BENCH) --corner $$corner $(RANGE) || exit 1; \
 	done
 
-test: unit rtl
+# each block's shortest bench at the crossings of the specification's ranges,
+# from a scratch configuration; make -j2 crossings runs two at once
+CROSSINGS := $(shell python3 scripts/crossings.py --names)
+CROSSING_BENCHES := loop.fast loop.slow func.fast func.slow pd.fast
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).txt))
+
+# a missed row is a result here: every run is kept with its exit status,
+# and the target fails at the end if any run missed a row or gave no value
+crossings: build/crossings/figures.txt
+	@if grep -q '^exit status [1-9]' $<; then \
+	    echo "crossings: some runs missed a row or gave no value, see $<"; exit 1; \
+	fi
+
+build/crossings/figures.txt: $(CROSSING_RUNS)
+	cat $^ > $@
+
+build/crossings.toml: scripts/crossings.py
+	mkdir -p build
+	python3 scripts/crossings.py $@
+
+# pd takes no range parameter
+build/crossings/%.txt: build/crossings.toml build/rtl/righolt_seq.spice signoff/righolt.toml \
+        $(wildcard circuits/*.spice benches/*.sp benches/*.spice righolt/*.py) | setup
+	@mkdir -p build/crossings
+	signoff sim build/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) -j 1 \
+	    $(if $(filter pd,$(word 2,$(subst ., ,$*))),,--at fast=$(if $(filter fast,$(word 3,$(subst ., ,$*))),1,0)) \
+	    --out build/crossings/$* > $@.part; echo "exit status $$?" >> $@.part
+	mv $@.part $@
+
+test: unit rtl layout
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
@@ -37,6 +66,13 @@ build/rtl/righolt_seq.v: rtl/righolt_seq.sv rtl/synth.tcl
 
 build/rtl/righolt_seq.spice: build/rtl/righolt_seq.v scripts/seq_spice.py
 	python3 scripts/seq_spice.py $< $@
+
+# rerun on every call, because a fault patches the script in a copy
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/righolt_stage1.tcl > build/layout/magic.log 2>&1 || { tail -5 build/layout/magic.log; exit 1; }
+	$(or $(PYTHON_EXE),python3) layout/png.py build/layout/righolt_stage1.gds build/layout/righolt_stage1.png
 
 setup: $(VENV)/.installed
 
