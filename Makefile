@@ -13,7 +13,7 @@ CORNERS := $(shell sed -n 's/^name = "\(\($(CORNER)\)\(_[a-z]*\)\?\)"$$/\1/p' si
 RANGE = $(if $(shell grep -l '{fast' benches/$(BENCH).sp 2>/dev/null),--at fast=$(FAST_AT))
 FAST_AT := $(if $(filter fast,$(MODE)),1,$(if $(filter slow,$(MODE)),0,$(error MODE must be fast or slow)))
 
-.PHONY: sim test unit rtl layout setup clean crossings
+.PHONY: sim test unit rtl layout layout-png setup clean crossings
 
 sim: setup rtl
 	@test -n "$(CORNERS)" || { echo "no corner named $(CORNER)"; exit 1; }
@@ -72,6 +72,9 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    layout/righolt_stage1.tcl > build/layout/magic.log 2>&1 || { tail -5 build/layout/magic.log; exit 1; }
+
+# the picture needs a Python with the klayout module, which the sign-off does not
+layout-png: layout
 	$(or $(PYTHON_EXE),python3) layout/png.py build/layout/righolt_stage1.gds build/layout/righolt_stage1.png
 
 setup: $(VENV)/.installed

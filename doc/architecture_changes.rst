@@ -64,3 +64,58 @@ maximum HOLD load is 100 fF.
 
 Its first netlist was typed out from a table of device sizes by a script
 that is not kept. The SPICE file is the source and is edited directly.
+
+Two-path common-mode control
+----------------------------
+
+The revised plan is followed with these differences, each found in the
+waveforms recorded in the design failures.
+
+* The fast path's pair takes 27 uA in both ranges and 190 uA more in the
+  fast range. Its halves (50 um2 each) are the FGREF side's drains at A and
+  B.
+* The low-frequency boost is a second stage on FGCM and FGREF with a mirror
+  load. Its output X, with Rx and Cx (a zero near 3 MHz), drives two more
+  halves at A and B (W 10 L 5 each). X and Cx are tied to a replica of the
+  halves' gate while INSEL is low, so the boost starts each release from a
+  known point. Its DC gain is not set by a resistor: both resistor versions
+  tried made the common mode worse.
+* The slow path keeps its 1 uA pair into 6 pF. Four and sixteen times more
+  current cost the hold-state margin (46 and 7.5 degrees). Its trim share
+  of the sinks is W 2 L 1, and the fixed share is W 75 L 1, near the pfets'
+  current at tt.
+* The slow path is not closed against VCM at wake (V3). The wake-up tie of
+  the first circuit is kept.
+
+First stage without bleed sources
+---------------------------------
+
+Bleed pfets beside M5/M6 raised A by about 30 mV at ss_cold, but made A a
+high-impedance node for common-mode current whenever the pairs drew less
+than the bleed, and every large step then started a period-two cycle of the
+output common mode. They were removed, with the VBP bias, and M7/M8 went back
+to W 110. The drawn core has no bleed array.
+
+VFG and the tails
+-----------------
+
+The VFG replica now drops 0.33 V across its resistor instead of 0.2 V, so the
+split tails stay saturated when the output common mode, and with it the
+feedback gates, falls. This costs M1's headroom at ss_cold, where the stack
+does not close. The reset-time copy is 21 times the replica.
+
+Sink gates in hold
+------------------
+
+The sink gates are no longer clamped to VBN in hold. Rb is cut by a switch
+instead and the gates float, so Cb does not load GP and each sink helps its
+pfet recover from the next stage's charge.
+
+Closed-loop gain
+----------------
+
+The feedback dividers' fixed plates are 2.3% larger than the input
+dividers', which returns the closed-loop gain that the finite loop gain
+loses at tt (the function error at tt went from 23.4 to 7.3 mV on the
+extracted core). The loop gain itself is below the planned 46 dB, because
+the degeneration halves the pairs' transconductance.
