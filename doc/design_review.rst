@@ -233,3 +233,100 @@ Findings
        The outputs are not protected. The range-change run is not built.
      - range-change run (not built)
      - Open.
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+The first circuit was reviewed from its netlists and waveforms (D1 to D5),
+and the revised plan went to one fresh reviewer with only the specification
+and the plan (V1 to V6). Results marked tt come from ``signoff sim`` or from
+copies of the bench decks that save the inner nodes, on the schematic except
+where the extracted core is named. Every corner's figure comes from the
+sign-off run listed in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 12 13
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Result so far
+   * - D1
+     - The output common mode walked from 0.82 to 1.28 V in one track phase
+       after a step.
+     - serious
+     - Fast path into A and B with a boost stage, the slow path kept on the
+       sinks, the tails kept saturated by a higher VFG.
+     - loop, step, wake
+     - Open. No rail-to-rail cycle at tt, but the common mode sits 60 to
+       80 mV below VCM within a microsecond of READY.
+   * - D2
+     - The hold recovery took 35 ns at tt with a 6 ns time constant.
+     - serious
+     - Sink gates float in hold (Rb cut by a switch), so Cb leaves GP.
+     - step (hold_recovery_ns)
+     - Open. 13.6 ns at tt; the slow corners are in the sign-off run.
+   * - D3
+     - HD3 set the SFDR at every corner, 25.8 dBc at ss_cold.
+     - serious
+     - Both pairs degenerated between split tails; sfdr prints HD2, HD3 and
+       the largest spur's bin.
+     - sfdr
+     - Open. 57.6 dBc at tt (HD3). At ss_cold the common mode collapses
+       (26.8 dBc), because the stack does not close there (V2).
+   * - D4
+     - The offset budget gave M5/M6 a size that the built circuit did not
+       need, and their gate capacitance slowed Y.
+     - moderate
+     - Not resized in this circuit.
+     - offset
+     - Open, offset not rerun on this circuit.
+   * - D5
+     - The sequencer's SPICE came from a hand-written parser.
+     - moderate
+     - Not changed yet; it belongs with the sequencer's bench and flow.
+     - every deck that includes the sequencer
+     - Open.
+   * - V1
+     - Hold recovery and two-pole settling did not fit the hold phase.
+     - serious
+     - As D2; settling measured from PHI rising to 0.1%.
+     - step
+     - Settling 34.6 ns at tt. Slow corners open.
+   * - V2
+     - The first-stage stack does not close at ss_cold, 1.7 V.
+     - serious
+     - Degeneration without DC drop. The higher VFG needed by the tails
+       (0.33 V) takes the headroom back.
+     - sfdr, func at ss_cold
+     - Open (headroom on the pending list).
+   * - V3
+     - The fast path's DC gain is near one, so the slow path must start
+       where the outputs sit at VCM.
+     - serious
+     - Boost stage for DC gain. The slow path is not closed against VCM at
+       wake; the wake-up tie of the first circuit is kept.
+     - wake (cm_error_mv), step (cm_end_mv)
+     - Open.
+   * - V4
+     - The fast path's halves were missing from the offset budget.
+     - serious
+     - Every half at A and B is 50 um2.
+     - offset
+     - Open, offset not rerun.
+   * - V5
+     - The fast path costs 1.7 times its current in the slow range.
+     - moderate
+     - Its tail is 27 uA in the slow range and 217 uA in the fast one.
+     - supply
+     - 0.495 mA slow and 1.57 mA fast at tt (both met; the slow range has
+       1% margin).
+   * - V6
+     - FAST reaches the bias before the synchroniser.
+     - moderate, already handled
+     - READY is forced low while the pin differs from the last sequence.
+     - range
+     - The range bench's row is on the pending list.
