@@ -32,7 +32,10 @@ Results
 -------
 
 The figures below come from one run of ``make -j2 crossings`` on the
-schematics of commit ad158a3 (unchanged on this branch), two simulations at a time with one thread each.
+schematics of commit ad158a3, two simulations at a time with one thread each.
+That stage had degenerated pairs but neither the fast common-mode path nor
+the present VFG replica, so none of these figures describes the circuit on
+main, and the crossings have not been rerun on it.
 The 20 runs took 53 CPU minutes. The circuits will be rerun at every crossing
 after the redesign of the common-mode loop and the first stage, and a case
 that still misses there is mended and kept as a row, or listed as open.

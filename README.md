@@ -17,7 +17,7 @@ gates and raises READY after power-down.
            +---v--v-----v--v------v---+  FG1P/N, FG2P/N  +------------------+
            |      righolt_fgate       |----------------->|  righolt_stage1  |
            | MIM dividers, pseudo-R,  |                  | M1-M4, R to Y,   |
-           | reset and plate switches |                  | M5/M6 on Y       |
+           | reset and plate switches |                  | M5/M6 on Y, drawn|
            +--------------------------+                  +--------+---------+
                | FGCM, FGREF    ^ VFG  ^ FGRST, INSEL             | A, B, Y
            +---v-----------+    |      |                 +--------v---------+
@@ -98,7 +98,7 @@ The project needs the sign-off command `signoff`, which is installed on the
 development machines and in CI. It judges every row of the specification on
 the project's benches. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the open list in
-`signoff/pending`. It also needs ngspice 45, Yosys with `read_slang`, the
+`signoff/pending`. It also needs ngspice 45, Yosys with `read_slang`, Magic, the
 sky130A kit under `$PDK_ROOT`, GNU make and Python 3.11. `make` installs the
 pinned Python packages into `build/venv` by itself.
 
@@ -108,6 +108,9 @@ pinned Python packages into `build/venv` by itself.
 | `make sim CORNER=ss MODE=slow BENCH=wake` | one bench at every corner of a process (or one named corner), in one range |
 | `make test` | unit tests, the mapped sequencer, and `signoff run` on every configuration in `signoff/` |
 | `make rtl` | synthesises the sequencer to sky130_fd_sc_hd and writes its transistor netlist |
+| `make layout` | draws righolt_stage1 with Magic into `build/layout/righolt_stage1.gds` |
+| `make layout-png` | draws the layout picture with KLayout (needs `PYTHON_EXE` or a python3 with the klayout module) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, into `build/crossings/` |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
@@ -116,10 +119,11 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and the top `righolt.spice` |
+| `layout/` | the Magic Tcl script that draws righolt_stage1, and the picture script |
 | `rtl/` | the wake-up sequencer in SystemVerilog and its Yosys script |
 | `scripts/` | the generator of the sequencer's transistor netlist |
 | `benches/` | ngspice decks, one per bench, and the bench fixture |
 | `righolt/` | measurement code that the benches' post steps call |
 | `signoff/` | the sign-off configuration, its locked limits and the open list |
-| `doc/` | design review, design failures and changes to the plan |
-| `tests/` | unit tests, with their inputs in `tests/cases` and `tests/fixtures` |
+| `doc/` | design review, design failures, changes to the plan, layout and crossings notes |
+| `tests/` | unit tests, with their inputs in `tests/cases` and `tests/fixtures`, and the planted-fault patches in `tests/faults` |
