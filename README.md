@@ -49,48 +49,57 @@ gates and raises READY after power-down.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) in one
-`signoff run signoff/righolt.toml` of the circuits and benches of commit
-83a3637, run on 2026-12-24. The worst value is over the five corners (tt,
-ss_cold, ss_hot, ff_cold, ff_hot) and both ranges where the row asks for
-them.
+Figures marked extracted come from the drawn first stage (righolt_stage1's
+extracted netlist) with every other block as a schematic; the sfdr, step
+and loop benches take it, and so do all the others. The corner figures come
+from the sign-off run in CI of commit af4ec8a (`.ci/run` on a clean clone,
+2026-12-24); the circuits have not changed since. Supply, power-down, the function
+at tt, the range change at tt and the full-scale row come from `signoff sim`
+runs of the same circuits, because that CI run had not finished them when
+this table was written. The worst value is over the
+five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and both ranges where
+the row asks for them.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| SFDR, fast, bin 7 of 64 | at least 60 dBc | 53.7 dBc | 25.8 dBc (ss_cold) | missed |
-| Settling of a 1 V step to 0.1% | at most 45 ns | 120 ns | 149 ns (ss_cold) | missed |
-| Tracking-loop phase margin | at least 55 deg | 67.7 deg | 56.3 deg (ff_hot, slow) | met |
-| Wake to a held output within 0.1% | at most 1000 ns | 1399 ns | 2898 ns (ff_hot) | missed |
-| Offset, 3 sigma of 30 samples | at most 18 mV | 20.4 mV fast, 15.7 mV slow | 20.4 mV (fast) | missed |
-| Supply current, fast, 10 MHz | at most 2 mA | 1.10 mA | | met |
-| Supply current, slow, 2 MHz | at most 0.5 mA | 0.44 mA | | met |
-| Common-mode loop phase margin | at least 55 deg | 59.1 deg | 56.9 deg (ff_cold, slow) | met |
-| Function at tt, fast | at most 20 mV | 7.4 mV | | met |
-| Function, every corner, both ranges | at most 20 mV | 7.4 mV fast, 17.9 mV slow | 143 mV (ff_cold, fast) | missed |
-| Power-down current (stretch) | under 2 uA | | 0.16 uA (ff_hot) | met |
-| Samples marked valid by READY but more than 1 mV off | 0 | 7 | 21 (ff_hot) | missed |
-| Step settled within its track phase | 1 | 1 | 0 (ss_cold, ss_hot) | missed |
+| SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 60.1 dBc | 26.6 dBc (ss_cold); 46.3 ss_hot, 62.2 ff_hot, 65.6 ff_cold | missed |
+| Settling of a 1 V step to 0.1% (extracted) | at most 45 ns | 21.7 ns | 148.8 ns (ss_cold); 136.5 ss_hot, 24.3 ff_cold, 28.0 ff_hot | missed |
+| Tracking-loop phase margin (extracted) | at least 55 deg | 68.1 deg | 63.9 deg (ff_hot, slow) | met |
+| Common-mode loop phase margin (extracted) | at least 55 deg | 73.8 deg | 72.8 deg (ss_hot, slow, hold estimate) | met |
+| Wake to a held output within 0.1% | at most 1000 ns | 2099 ns | 2999 ns (ss_cold); 598 ff_cold | missed |
+| Offset, 30 samples in each range | 3 sigma at most 18 mV | 3 sigma 27.1 mV fast (sigma 9.0 mV) | | missed |
+| Supply current, fast, 10 MHz | at most 2 mA | 1.57 mA | | met |
+| Supply current, slow, 2 MHz | at most 0.5 mA | 0.495 mA | | met |
+| Function at tt, fast | at most 20 mV | 7.3 mV | | met |
+| Function, every corner, both ranges | at most 20 mV | 7.3 mV fast | ss_cold collapses | missed |
+| Power-down current (stretch) | under 2 uA | | 0.20 uA (ff_hot) | met |
+| Samples marked valid by READY but more than 1 mV off | 0 | 15 | 22 (ss_hot); 0 ff_cold | missed |
+| Step settled within its track phase | 1 | 1 | 0 (ss_cold) | missed |
+| FAST changed while running | 0 samples | 4 | | missed |
+| Full-scale levels with 4 mismatch samples, slow | at most 20 mV | 15.7 mV | | met |
 
-The model, the sequencer's bench and flow, the drawn core and the planted
-faults are not built yet. They and every missed row are listed in
-`signoff/pending`, so the sign-off ends in SIGNOFF OPEN. The common-mode loop
-limits settling, wake-up and the function at the fast corners. The design
-review explains why and what is planned.
+The output common mode still limits the slow corners. At ss_cold it
+collapses, because the first-stage stack does not close at 1.7 V with the
+VFG level that the tails need. At tt it sits 60 to 110 mV below VCM after
+READY, and the step bench's common-mode error at the end of track is 99 mV
+at tt and 556 mV at ss_cold. The hold recovery is 7.6 to 14.3 ns over the
+corners. The model and the sequencer's bench and flow are not built yet.
+These items and every missed row are listed in `signoff/pending`. The
+design failures record each attempt.
 
 Each bench runs ngspice with one thread. The times below are wall times of
-single runs in that sign-off run, with eight runs in parallel on eight cores.
-The whole run took 22 minutes.
+single runs in the CI run named above, with eight runs in parallel on eight
+cores. The extracted core and the new common-mode path made every run two to
+four times longer than in the first circuit's sign-off, and that CI run took
+more than an hour (the 45-minute aim is missed).
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| func | 10 | 57 to 235 s | 25 min |
-| sfdr | 5 | 252 to 299 s | 23 min |
-| offset | 60 | 28 to 164 s | 89 min |
-| wake | 5 | 104 to 121 s | 9 min |
-| step | 5 | 82 to 102 s | 8 min |
-| supply | 2 | 65 to 316 s | 6 min |
-| loop | 10 | 26 to 38 s | 5 min |
-| pd | 1 | 29 s | 0.5 min |
+| sfdr | 5 | 864 to 1146 s | 80 min |
+| offset | 60 | up to 622 s | 224 min |
+| wake | 5 | 386 to 468 s | 36 min |
+| loop | 10 | 161 to 264 s | 34 min |
+| step | 5 | 273 to 383 s | 27 min |
 
 ## Tools and commands
 
