@@ -71,7 +71,7 @@ the row asks for them.
 | Supply current, fast, 10 MHz | at most 2 mA | 1.57 mA | | met |
 | Supply current, slow, 2 MHz | at most 0.5 mA | 0.495 mA | | met |
 | Function at tt, fast | at most 20 mV | 7.3 mV | | met |
-| Function, every corner, both ranges | at most 20 mV | 7.3 mV fast | ss_cold collapses | missed |
+| Function, every corner, both ranges | at most 20 mV | 7.3 mV fast | 136 mV (ss_cold, fast); 52.9 ss_hot, 5.8 ff_cold, 3.2 ff_hot | missed |
 | Power-down current (stretch) | under 2 uA | | 0.20 uA (ff_hot) | met |
 | Samples marked valid by READY but more than 1 mV off | 0 | 15 | 22 (ss_hot); 0 ff_cold | missed |
 | Step settled within its track phase | 1 | 1 | 0 (ss_cold) | missed |
