@@ -19,7 +19,9 @@ Vinn SN 0 pwl(0 0.5 {tswap} 0.5 {tswap+0.2n} 1.3)
 Xbench SP SN CLKS FASTS PDS OUTP OUTN CAPP CAPN HOLD READY VDD righolt_fixture
 
 .save v(capp) v(capn) v(hold) v(ready) v(sp) v(sn)
-.tran 0.1n {10*tclk + 5n} 0 0.2n
+* the largest step is a fixed fraction of the clock: 0.2 ns in the fast
+* range, 1 ns in the slow one
+.tran 0.1n {10*tclk + 5n} 0 {tclk/500}
 
 .control
 set num_threads=1

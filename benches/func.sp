@@ -21,7 +21,9 @@ Vinn SN 0 pwl(0 0.9 {tstep} 0.9 {tstep+0.2n} 0.5 {tstep+2*tclk} 0.5 {tstep+2*tcl
 Xbench SP SN CLKS FASTS PDS OUTP OUTN CAPP CAPN HOLD READY VDD righolt_fixture
 
 .save v(capp) v(capn) v(outp) v(outn) v(hold) v(ready) v(sp) v(sn)
-.tran 0.1n {tstep+8*tclk+5n} 0 0.2n
+* the largest step is a fixed fraction of the clock: 0.2 ns in the fast
+* range, 1 ns in the slow one
+.tran 0.1n {tstep+8*tclk+5n} 0 {tclk/500}
 
 .control
 set num_threads=1

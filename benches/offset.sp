@@ -16,7 +16,9 @@ Vinn SN 0 0.9
 Xbench SP SN CLKS FASTS PDS OUTP OUTN CAPP CAPN HOLD READY VDD righolt_fixture
 
 .save v(capp) v(capn) v(hold) v(ready)
-.tran 0.1n {11*tclk + 5n} 0 0.2n
+* the largest step is a fixed fraction of the clock: 0.2 ns in the fast
+* range, 1 ns in the slow one
+.tran 0.1n {11*tclk + 5n} 0 {tclk/500}
 
 .control
 set num_threads=1

@@ -17,7 +17,9 @@ Vinn SN 0 sin(0.9 -0.4 {fin})
 Xbench SP SN CLKS FASTS PDS OUTP OUTN CAPP CAPN HOLD READY VDD righolt_fixture
 
 .save i(vdd) v(clks)
-.tran 0.1n {20*tclk} 0 0.2n
+* the largest step is a fixed fraction of the clock: 0.2 ns in the fast
+* range, 1 ns in the slow one
+.tran 0.1n {20*tclk} 0 {tclk/500}
 
 .control
 set num_threads=1
