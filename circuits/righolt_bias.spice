@@ -26,38 +26,43 @@ Xfastsw VBN FASTB FS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 Xvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xvbnoff VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* VFG replica: the input device at its own density over a 0.33 V tail
-* drop, so the split tails stay saturated when the output common mode
-* falls; 15 uA in normal running, and while FGRST is high a copy 21 times
-* larger joins it to charge the gates
+* VFG replica: the input device at its own density over a 0.28 V tail
+* drop at tt, so the split tails stay saturated when the output common mode
+* falls and M1 keeps its VDSAT at the full-scale peak (0.33 V cost 4.7 dB of
+* SFDR at tt once the reset copy below gave the gates their intended level);
+* 15 uA in normal running, and while FGRST is high a copy 21 times
+* larger joins it to charge the gates. The copy is 21 units of the replica's
+* own devices: a single W 126 device falls in another bin of the kit's
+* models, which gave 9% less current and a VFG 44 mV low during reset
 Xmfg VFG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xfgd VFG VFG FGS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xfgr FGS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xmfgb FBS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=1 ad=36.54 as=36.54 pd=252.58 ps=252.58
-Xfgbsw VFGB FGRSTB FBS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xfgbd VFGB VFGB FGBS VSS sky130_fd_pr__nfet_01v8 w=126 l=2 ad=36.54 as=36.54 pd=252.58 ps=252.58
+Xfgr FGS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xmfgb FBS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=21
+* W 36 keeps its drop near 30 mV, so the copy's pfet sees the replica's VSD
+Xfgbsw VFGB FGRSTB FBS VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+Xfgbd VFGB VFGB FGBS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=21
 * 21 units of Xfgr in parallel keep the two drops equal
-Xfgbr1 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr2 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr3 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr4 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr5 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr6 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr7 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr8 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr9 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr10 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr11 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr12 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr13 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr14 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr15 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr16 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr17 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr18 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr19 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr20 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
-Xfgbr21 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.6
+Xfgbr1 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr2 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr3 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr4 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr5 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr6 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr7 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr8 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr9 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr10 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr11 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr12 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr13 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr14 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr15 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr16 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr17 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr18 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr19 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr20 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr21 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
 Xfgbn VFG FGRST VFGB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xfgbp VFG FGRSTB VFGB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -31,13 +31,15 @@ Xf2p FG2P VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 Xc2n PLOP FG2N sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 Xf2n FG2N VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
-* common-mode sense and its dummy on VCM, k near 0.2
-Xcmp PLOP FGCM sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-Xcmn PLON FGCM sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-Xfcm FGCM VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
-Xrfp VCM FGREF sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-Xrfn VCM FGREF sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-Xfrf FGREF VSS sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+* common-mode sense and its dummy on VCM; the fast path's W 100 gates add
+* about 0.6 pF to each node, so 2 x 128 fF over 180 fF fixed gives k near
+* 0.25, and a gate offset of a few mV costs the output about four times as much
+Xcmp PLOP FGCM sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+Xcmn PLON FGCM sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+Xfcm FGCM VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+Xrfp VCM FGREF sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+Xrfn VCM FGREF sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+Xfrf FGREF VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * reset to VFG; low-Vt because VFG is too close to a pfet threshold below VDD
 Xr1p FG1P FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

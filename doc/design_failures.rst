@@ -234,3 +234,81 @@ the step bench recovered to 1 mV in 28 ns at tt. Removing the clamp made it
 is now cut by a switch in hold and the gates float, so Cb no longer loads
 GP and each sink helps its pfet. Recovery fell to 12.7 to 15 ns at tt
 (about 2.5 ns time constant from a 0.33 to 0.44 V dip).
+
+Common mode after READY
+-----------------------
+
+Every figure in this section comes from the schematic, from a copy of the
+wake deck that also saves A, B, Y, GP, CMC, CZ, the slow path's mirror
+node, X, FGCM, FGREF, VFG and the gates (not committed), at tt in the fast
+range unless a corner is named. The attempts continue the numbering of the
+common-mode loop above.
+
+8. Waveforms of the circuit as landed: FGCM sat 3.3 mV above FGREF when
+   INSEL rose, with both plates still on VCM, and after READY the common
+   mode fell from 0.963 to 0.842 V and then crept back towards 0.865 V
+   while FGCM - FGREF went to zero. The gate offset is read through the
+   sense divider, whose ratio was near 0.10 instead of the planned 0.2:
+   the fast path's W 100 gates add about 0.6 pF to FGCM and FGREF. The
+   sense capacitors went from 5.5 to 8 um square and the fixed ones from
+   14.8 to 9.5 um square, which gives about 0.25. The common mode at the
+   held samples after READY went from 0.842 to 0.963 V (-58 to +63 mV) to
+   0.881 to 0.917 V (-19 to +17 mV). The whole common-mode loop's crossover
+   rose from 9.2 to 22 MHz with 83 to 93 degrees in track at all five
+   corners, and the hold estimate stayed at its no-overshoot value. At
+   ss_hot the common mode still fell to 0.82 V (-80 mV) after READY.
+9. VFG during reset: a DC operating point of the bias block gave
+   1.095 V with FGRST high against 1.139 V in running at tt. The reset copy
+   was drawn as single W 126 devices, which fall in another bin of the
+   kit's models and gave 9% less current per um than the W 6 replica. The
+   copy is now 21 units of the replica's own devices (m=21), and its series
+   switch went from W 12 to W 36. VFG during reset is now 1.6 mV below its
+   running value at tt, 2.9 mV at ss_cold and 1.1 mV at ff_hot. The gates
+   now start at 1.126 to 1.129 V instead of 1.080 V; the common mode at the
+   held samples after READY lay between 0.889 and 0.924 V (+24 mV at the
+   first one).
+10. The slow path closed against VCM during wake-up (design review V3): the
+    outputs tied to each other instead of to CMC, and a copy of the slow
+    pair comparing them with VCM into the same mirror. It failed at every
+    corner tried (tt, ss_hot, ss_cold, ff_hot). After power-down CMC starts
+    near 0.2 V, and a 1 uA pair into 6 pF moves it by about 0.17 V per
+    microsecond, so CMC reached only 0.25 to 0.34 V by INSEL, the outputs
+    sat at 1.5 to 1.8 V and the common mode after READY stayed 90 to 600 mV
+    high. A pair fast enough to move CMC within the 300 ns of the wake-up
+    would give the wake-up loop a crossover near 30 MHz above an output
+    pole near 1.3 MHz. It was dropped and the tie to CMC kept; V3 stays
+    open.
+
+Headroom at ss_cold
+-------------------
+
+These attempts aim at the SFDR and function rows at ss_cold, where the
+first-stage stack does not close (design review V2). The first two are the
+degenerated split tails and the bleed sources above.
+
+3. Low-Vt loads: M5/M6 and M7/M8 as pfet_01v8_lvt (M7/M8 at W 94 for the
+   same current at tt), and every switch at A and B a low-Vt transmission
+   gate. A DC operating point gave VSG5 0.83 V at ss_cold against 1.29 V,
+   so A rose from 0.41 to 0.87 V. SFDR on the schematic (scratch sfdr
+   deck): 32.2 dBc at ss_cold against 26.8, and 59.5 dBc at tt. At ss_cold
+   the outputs' common mode still sat 50 to 130 mV low at the samples and
+   the split tails' sources fell to 0.15 V, so the tails left saturation
+   where the loads had left it before. With the larger sense ratio of
+   attempt 8 above, the hold-state common-mode estimate at tt fell to
+   44.6 degrees (from its no-overshoot value), below the 55-degree row. The
+   change was not kept: it needs the drawn loads redrawn in another device,
+   a higher VFG drop for the tails, and the hold-state margin recovered.
+   SFDR at ss_cold stays missed at 26.6 dBc (extracted, sign-off run).
+
+Run time of the slow-range benches
+----------------------------------
+
+The offset, function, supply and full-scale decks stepped at most 0.2 ns
+in both ranges, so a 5.5 us slow-range offset run took about ten minutes
+and the 30 slow-range offset runs alone took more than two CPU hours in
+the sign-off run. The largest step is now a 500th of the clock: 0.2 ns in
+the fast range as before, 1 ns in the slow one. At tt in the slow range
+(``signoff sim``) five mismatch samples of the offset agreed with the old
+step within 3 uV, the function error was 3.713 against 3.698 mV, and the
+supply 0.4953 against 0.495 mA. The function run took 3.2 minutes instead
+of 11.5.
