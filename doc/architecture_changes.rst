@@ -99,10 +99,25 @@ to W 110. The drawn core has no bleed array.
 VFG and the tails
 -----------------
 
-The VFG replica now drops 0.33 V across its resistor instead of 0.2 V, so the
-split tails stay saturated when the output common mode, and with it the
-feedback gates, falls. This costs M1's headroom at ss_cold, where the stack
-does not close. The reset-time copy is 21 times the replica.
+The VFG replica now drops 0.28 V across its resistor at tt instead of 0.2 V,
+so the split tails stay saturated when the output common mode, and with it
+the feedback gates, falls. This costs M1's headroom at ss_cold, where the
+stack does not close. The reset-time copy is 21 units of the replica's own
+devices. A first version dropped 0.33 V, but its reset copy, drawn as single
+wide devices, captured the gates about 45 mV below VFG; once the copy was
+mended, 0.33 V cost 4.7 dB of SFDR at tt, and 0.28 V gives the gates the
+level they had in practice.
+
+Common-mode sense ratio
+-----------------------
+
+The plan's common-mode sense divider has a ratio near 0.2. The fast path's
+W 100 gates on FGCM and FGREF brought it down to about 0.10, which multiplied
+every gate offset on those nodes by ten at the outputs. The sense capacitors
+are now larger and the fixed ones smaller, for a ratio near 0.25; the whole
+common-mode loop then crosses near 22 MHz instead of 9 MHz in the fast range,
+with 79 degrees or more in track at the five corners (scratch runs of the
+loop deck, fast range).
 
 Sink gates in hold
 ------------------

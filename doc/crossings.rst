@@ -32,33 +32,32 @@ Results
 -------
 
 The figures below come from one run of ``make -j2 crossings`` on the
-schematics of commit ad158a3, two simulations at a time with one thread each.
-That stage had degenerated pairs but neither the fast common-mode path nor
-the present VFG replica, so none of these figures describes the circuit on
-main, and the crossings have not been rerun on it.
-The 20 runs took 53 CPU minutes. The circuits will be rerun at every crossing
-after the redesign of the common-mode loop and the first stage, and a case
-that still misses there is mended and kept as a row, or listed as open.
+circuits of commit c807ea3 (the drawn first stage's extracted netlist, every
+other block a schematic), two simulations at a time with one thread each.
+The 20 runs took 25 minutes of wall time (00:54 to 01:19 by the times of
+the scratch configuration and of ``figures.txt``). The target ended with
+exit status 2, because two function runs missed their row; every run gave
+its figures.
 
 Function (func), largest held-sample error against the limit of 20 mV:
 
 ==================  ==================  ==================
 Crossing            Fast range          Slow range
 ==================  ==================  ==================
-ss_cold_typical_rc  35.6 mV (missed)    18.1 mV
-ff_hot_low_supply   16.0 mV             13.1 mV
-ff_hot_high_rc      5.8 mV              9.4 mV
-ss_cold_low_rc      25.1 mV (missed)    18.1 mV
+ss_cold_typical_rc  148.6 mV (missed)   9.1 mV
+ff_hot_low_supply   5.0 mV              1.6 mV
+ff_hot_high_rc      6.4 mV              5.2 mV
+ss_cold_low_rc      199.4 mV (missed)   5.8 mV
 ==================  ==================  ==================
 
 At both ss crossings READY marks 9 samples instead of 10.
 
-Loop gain (loop). The tracking loop's unity-gain frequency fu and the
-common-mode loop's crossover fc are given over both load states. The hold
-margin of the common-mode loop is estimated from the overshoot of a 10 uA
-step, and the hold level is the output common mode before that step. The
-bench's intermediate measures (ph, phc, cmend, cmpeak, cmtrough) are left
-out.
+Loop gain (loop). The tracking loop's unity-gain frequency fu is given over
+both load states of the next stage, the margins and the common-mode
+crossover fc with the next stage's switch open and closed. The hold margin
+of the common-mode loop is estimated from the overshoot of a 10 uA step;
+no run overshot, which the bench prints as 73.8 degrees. The hold level is
+the output common mode before that step.
 
 .. list-table::
    :header-rows: 1
@@ -66,76 +65,71 @@ out.
    * - Crossing, range
      - fu (MHz)
      - PM open / closed (deg)
-     - fc (kHz)
-     - CM PM open / closed / hold (deg)
+     - CM fc open / closed
+     - CM PM open / closed (deg)
      - CM hold step (mV)
      - CM hold level (V)
    * - ss_cold_typical_rc, fast
-     - 40.8 to 42.0
-     - 79.1 / 80.5
-     - 687 to 689
-     - 134.4 / 107.9 / 62.1
-     - -12.5
-     - 0.910
+     - 44.7 to 45.9
+     - 75.1 / 76.2
+     - 21.7 / 21.6 MHz
+     - 74.9 / 77.6
+     - -3.9
+     - 0.912
    * - ss_cold_typical_rc, slow
-     - 24.3 to 26.1
-     - 77.2 / 80.3
-     - 316 to 349
-     - 88.4 / 75.2 / 61.5
-     - -23.6
-     - 0.908
+     - 30.8 to 32.4
+     - 73.4 / 75.7
+     - 180 / 177 kHz
+     - 105.5 / 99.8
+     - -7.8
+     - 0.911
    * - ff_hot_low_supply, fast
-     - 31.3 to 40.3
-     - 80.9 / 72.7
-     - 775 to 1038
-     - 168.6 / 159.2 / 57.8
-     - -13.2
-     - 0.910
+     - 37.6 to 47.4
+     - 77.7 / 71.1
+     - 13.8 / 10.4 MHz
+     - 77.7 / 85.7
+     - -4.8
+     - 0.916
    * - ff_hot_low_supply, slow
-     - 17.6 to 24.1
-     - 77.9 / 65.7
-     - 320 to 340
-     - 87.6 / 76.5 / 58.9
-     - -25.3
-     - 0.907
+     - 22.0 to 29.7
+     - 74.8 / 65.6
+     - 363 / 351 kHz
+     - 109.6 / 101.2
+     - -9.1
+     - 0.913
    * - ff_hot_high_rc, fast
-     - 27.1 to 33.0
-     - 84.5 / 74.6
-     - 658 to 832
-     - 143.4 / 128.0 / 59.4
-     - -12.1
-     - 0.907
+     - 34.0 to 40.8
+     - 81.6 / 71.7
+     - 20.0 / 14.1 MHz
+     - 80.8 / 84.8
+     - -4.1
+     - 0.914
    * - ff_hot_high_rc, slow
-     - 15.4 to 20.3
-     - 81.2 / 68.4
-     - 284 to 307
-     - 90.5 / 78.1 / 61.1
-     - -23.8
-     - 0.904
+     - 20.6 to 26.5
+     - 78.3 / 66.9
+     - 4.20 / 3.10 MHz
+     - 59.8 / 68.6
+     - -7.5
+     - 0.912
    * - ss_cold_low_rc, fast
-     - 46.7 to 48.3
-     - 77.2 / 78.8
-     - not measured
-     - not measured / not measured / 16.3 (missed)
-     - -8.3
-     - 0.873
+     - 52.5 to 54.0
+     - 73.1 / 74.2
+     - 18.7 / 18.6 MHz
+     - 68.4 / 72.3
+     - -4.2
+     - 0.912
    * - ss_cold_low_rc, slow
-     - 26.9 to 29.0
-     - 75.4 / 78.9
-     - not measured
-     - not measured / not measured / 60.4
-     - -24.1
-     - 0.909
+     - 33.5 to 35.4
+     - 72.1 / 74.6
+     - 185 / 182 kHz
+     - 102.6 / 97.4
+     - -8.4
+     - 0.912
 
-At ss_cold_low_rc the bench's ``meas ac fc when tcdb=0 fall=1`` found no
-crossing in either range, so ngspice left the track-state margins of the
-common-mode loop empty and signoff voided both runs (phase_margin and
-cm_phase_margin not measured). The other figures in that row are read from
-the runs' own logs. In a scratch copy of the fast-range deck the
-common-mode loop gain does fall through 0 dB near 875 kHz, and
-``meas ... cross=1`` finds it there while ``fall=1`` and ``rise=1`` do not.
-The hold margin of 16.3 degrees in the fast range misses the limit of 55
-degrees, with the held common mode 27 mV below VCM before the step.
+Every track-state margin is met, the lowest being the common-mode loop's
+59.8 degrees at ff_hot_high_rc in the slow range. The crossover measure
+that found no crossing at ss_cold_low_rc on the earlier stage found one on
+this circuit.
 
 Power-down current (pd), with the limit of 2 uA:
 
@@ -143,8 +137,8 @@ Power-down current (pd), with the limit of 2 uA:
 Crossing            ipd
 ==================  ========
 ss_cold_typical_rc  0.002 uA
-ff_hot_low_supply   0.115 uA
-ff_hot_high_rc      0.163 uA
+ff_hot_low_supply   0.141 uA
+ff_hot_high_rc      0.198 uA
 ss_cold_low_rc      0.002 uA
 ==================  ========
 
@@ -153,9 +147,11 @@ Open cases
 
 The following cases miss a row at a crossing and are open:
 
-* The function error in the fast range at ss_cold_typical_rc (35.6 mV) and
-  ss_cold_low_rc (25.1 mV).
-* The common-mode loop in hold at ss_cold_low_rc in the fast range
-  (16.3 degrees).
-* The loop bench's crossover measure at ss_cold_low_rc, which must find the
-  common-mode crossover before its track-state margins can be judged there.
+* The function error in the fast range at ss_cold_typical_rc (148.6 mV)
+  and ss_cold_low_rc (199.4 mV). Both are the ss_cold collapse of the
+  locked corner: the first-stage stack does not close at 1.7 V and -40 C
+  (design review V2, ``headroom`` in the open list).
+
+The earlier stage (commit ad158a3) missed the function row at the same two
+crossings (35.6 and 25.1 mV) and the common-mode hold margin at
+ss_cold_low_rc (16.3 degrees); the hold margin is now met there.

@@ -254,8 +254,8 @@ common-mode loop above.
    14.8 to 9.5 um square, which gives about 0.25. The common mode at the
    held samples after READY went from 0.842 to 0.963 V (-58 to +63 mV) to
    0.881 to 0.917 V (-19 to +17 mV). The whole common-mode loop's crossover
-   rose from 9.2 to 22 MHz with 83 to 93 degrees in track at all five
-   corners, and the hold estimate stayed at its no-overshoot value. At
+   rose from 9.2 to 22 MHz at tt, with 79 to 95 degrees in track at the
+   five corners (fast range), and the hold estimate stayed at its no-overshoot value. At
    ss_hot the common mode still fell to 0.82 V (-80 mV) after READY.
 9. VFG during reset: a DC operating point of the bias block gave
    1.095 V with FGRST high against 1.139 V in running at tt. The reset copy
@@ -263,10 +263,34 @@ common-mode loop above.
    kit's models and gave 9% less current per um than the W 6 replica. The
    copy is now 21 units of the replica's own devices (m=21), and its series
    switch went from W 12 to W 36. VFG during reset is now 1.6 mV below its
-   running value at tt, 2.9 mV at ss_cold and 1.1 mV at ff_hot. The gates
-   now start at 1.126 to 1.129 V instead of 1.080 V; the common mode at the
-   held samples after READY lay between 0.889 and 0.924 V (+24 mV at the
-   first one).
+   running value at tt, 2.9 mV at ss_cold and 1.1 mV at ff_hot. With the
+   gates at their intended level the SFDR at tt fell to 55.4 dBc (HD3,
+   ``signoff sim``, extracted core) and the step settled in 40.5 ns,
+   because M1 lost the 45 mV of headroom that the low capture had given
+   it. The replica's drop was therefore cut from 0.33 to 0.28 V (resistor
+   L 23.6 to 20 um), the level the gates had in practice. Figures at tt
+   from ``signoff sim`` with the extracted core:
+
+   =====================================  =====  ======  =======  ========
+   Circuit                                SFDR   Settle  cm_end   Wake cm
+   =====================================  =====  ======  =======  ========
+   as landed (bd3fef4, CI run)            60.1   21.7    99       112
+   sense ratio 0.25 only                  59.5   38.5    55
+   ratio 0.25, reset copy fixed, 0.33 V   55.4   40.5    41       38
+   ratio 0.25, reset copy fixed, 0.28 V   60.6   37.9    63       56
+   the same, fast tail 77 uA              60.9   36.1    80       230
+   =====================================  =====  ======  =======  ========
+
+   SFDR in dBc, settling in ns, cm_end_mv from the step bench and
+   cm_error_mv from the wake bench in mV. The fourth line was kept. Its
+   settling is longer than the landed circuit's because the common mode at
+   the step still sits 50 to 60 mV low and recovers during the track phase
+   (an overshoot of 3 mV at 15 ns decaying over 30 ns, against 1.2 mV
+   before); at ff_hot and ff_cold it settled in 35.0 and 30.8 ns (landed:
+   28.0 and 24.3). At ss_hot the common mode still fell to 0.81 V after
+   READY. Raising the fixed sinks from W 75 to W 90 moved the wake-up tie
+   from 1.13 to 0.92 V at tt, but the common mode then fell to 0.73 V after
+   READY (0.58 V at ss_hot), so the sinks were left at W 75.
 10. The slow path closed against VCM during wake-up (design review V3): the
     outputs tied to each other instead of to CMC, and a copy of the slow
     pair comparing them with VCM into the same mirror. It failed at every
@@ -312,3 +336,38 @@ the fast range as before, 1 ns in the slow one. At tt in the slow range
 step within 3 uV, the function error was 3.713 against 3.698 mV, and the
 supply 0.4953 against 0.495 mA. The function run took 3.2 minutes instead
 of 11.5.
+
+Offset
+------
+
+The offset row (3 sigma at most 18 mV, 30 fixed-seed samples at tt) was
+missed at 27.1 mV in the fast range (sigma 9.0 mV, CI run of af4ec8a).
+An estimate of every term at the gates, from Pelgrom coefficients near
+5 mV um for both device types and the operating points of the bias and
+first stage at tt (not a simulation), gives sigma near 1 mV for the Vth of
+the two pairs (W 48 L 2), 1 mV for the split tail sinks (their current
+difference reaches the drains at half its size through Rs), 0.95 mV for the
+load pair M5/M6 (W 360 L 1.4) and near 0.5 mV for the fast path's halves,
+about 1.8 mV in all, or 6.7 mV at the outputs through k near 0.27. The
+rest of the measured 8.4 to 9 mV is left to the pedestal of the stage-2
+switches and to terms not estimated. No single term dominates, so the row
+needs larger devices throughout or a larger k, both of which change the
+drawn core and the linearity.
+
+1. Fast path's tail cut from 217 to 77 uA in the fast range (with the sense
+   ratio 0.25 and the reset copy fixed at 0.33 V): sigma 8.42 mV, 3 sigma
+   about the mean -29.5 to +21.0 mV (``signoff sim``, 30 samples, fast
+   range). The wake bench's common-mode error rose to 230 mV, so the cut
+   was not kept.
+
+2. The stage-2 track and hold switches halved (W 4 to W 2 and W 2 to W 1),
+   which halves their channel charge and so the pedestal's share: sigma
+   9.16 mV, 3 sigma about the mean -29.2 to +25.7 mV, against sigma
+   9.14 mV for the same circuit without the change (same run conditions,
+   on the circuit with the sense ratio 0.25 and the reset copy at 0.28 V).
+   The pedestal of these switches is not a large term, and the change was
+   not kept.
+
+Two attempts were made in this circuit; with the term estimate above they
+show that the remaining terms sit in the drawn first stage. The row stays
+open.

@@ -261,8 +261,12 @@ sign-off run listed in the README.
      - Fast path into A and B with a boost stage, the slow path kept on the
        sinks, the tails kept saturated by a higher VFG.
      - loop, step, wake
-     - Open. No rail-to-rail cycle at tt, but the common mode sits 60 to
-       80 mV below VCM within a microsecond of READY.
+     - Open. No rail-to-rail cycle at tt. The sense divider's ratio was
+       raised from about 0.10 to 0.25 and the VFG reset copy now matches
+       the replica (design failures, attempts 8 and 9): the wake bench's
+       common-mode error at tt fell from 112 to 56 mV (``signoff sim``,
+       extracted core), and the common mode still falls to 0.81 V after
+       READY at ss_hot (scratch copy of the wake deck, schematic).
    * - D2
      - The hold recovery took 35 ns at tt with a 6 ns time constant.
      - serious
@@ -299,8 +303,12 @@ sign-off run listed in the README.
    * - V2
      - The first-stage stack does not close at ss_cold, 1.7 V.
      - serious
-     - Degeneration without DC drop. The higher VFG needed by the tails
-       (0.33 V) takes the headroom back.
+     - Degeneration without DC drop. The VFG drop needed by the tails
+       (0.28 V) takes the headroom back. Low-Vt loads raised A from 0.41 to
+       0.87 V at ss_cold and the SFDR there from 26.8 to 32.2 dBc on the
+       schematic, but moved the limit to the tails and cut the hold-state
+       common-mode margin at tt to 44.6 degrees; not kept (design failures,
+       headroom attempt 3).
      - sfdr, func at ss_cold
      - Open (headroom on the pending list).
    * - V3
@@ -308,15 +316,21 @@ sign-off run listed in the README.
        where the outputs sit at VCM.
      - serious
      - Boost stage for DC gain. The slow path is not closed against VCM at
-       wake; the wake-up tie of the first circuit is kept.
+       wake; the wake-up tie of the first circuit is kept. A copy of the
+       slow pair closed on the tied outputs against VCM was tried and
+       failed: it cannot move CMC from its power-down level within the
+       wake-up (design failures, attempt 10).
      - wake (cm_error_mv), step (cm_end_mv)
      - Open.
    * - V4
      - The fast path's halves were missing from the offset budget.
      - serious
-     - Every half at A and B is 50 um2.
+     - Every half at A and B is 50 um2. Every term was estimated (design
+       failures, Offset): the pairs, the split tails, the loads and the
+       fast path's halves are of similar size, near 1.8 mV at the gates.
      - offset
-     - Open, offset not rerun.
+     - Open. Sigma 9.0 mV in the fast range (CI run of af4ec8a); 8.4 mV
+       with the fast tail cut to 77 uA, which was not kept.
    * - V5
      - The fast path costs 1.7 times its current in the slow range.
      - moderate
