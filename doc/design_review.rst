@@ -272,15 +272,17 @@ sign-off run listed in the README.
      - serious
      - Sink gates float in hold (Rb cut by a switch), so Cb leaves GP.
      - step (hold_recovery_ns)
-     - Open. 13.6 ns at tt; the slow corners are in the sign-off run.
+     - Open. 13.8 ns at tt, 9.5 to 10.9 ns at ff, 17.8 and 19.2 ns at
+       ss_cold and ss_hot (CI run of 89633e4, extracted core).
    * - D3
      - HD3 set the SFDR at every corner, 25.8 dBc at ss_cold.
      - serious
      - Both pairs degenerated between split tails; sfdr prints HD2, HD3 and
        the largest spur's bin.
      - sfdr
-     - Open. 57.6 dBc at tt (HD3). At ss_cold the common mode collapses
-       (26.8 dBc), because the stack does not close there (V2).
+     - Open. 60.6 dBc at tt, 62.0 and 65.1 dBc at ff (HD3), 50.4 dBc at
+       ss_hot and 33.4 dBc at ss_cold, where the stack does not close (V2)
+       (CI run of 89633e4, extracted core).
    * - D4
      - The offset budget gave M5/M6 a size that the built circuit did not
        need, and their gate capacitance slowed Y.
@@ -299,7 +301,9 @@ sign-off run listed in the README.
      - serious
      - As D2; settling measured from PHI rising to 0.1%.
      - step
-     - Settling 34.6 ns at tt. Slow corners open.
+     - Settling 37.9 ns at tt, 30.8 and 35.0 ns at ff, 47.3 and 54.3 ns at
+       ss_cold and ss_hot; the step settles within its track phase at every
+       corner (CI run of 89633e4, extracted core).
    * - V2
      - The first-stage stack does not close at ss_cold, 1.7 V.
      - serious
@@ -336,11 +340,21 @@ sign-off run listed in the README.
      - moderate
      - Its tail is 27 uA in the slow range and 217 uA in the fast one.
      - supply
-     - 0.495 mA slow and 1.57 mA fast at tt (both met; the slow range has
-       1% margin).
+     - 0.494 mA slow and 1.572 mA fast at tt (both met; the slow range has
+       1% margin; CI run of 89633e4).
    * - V6
      - FAST reaches the bias before the synchroniser.
      - moderate, already handled
      - READY is forced low while the pin differs from the last sequence.
      - range
      - The range bench's row is on the pending list.
+   * - D6
+     - Raising the common-mode sense ratio from 0.10 to 0.25 raised the
+       common-mode loop gain in every state; at ff_hot in the slow range
+       its margin fell to 55.5 degrees against the 55 of the row (63.9
+       before).
+     - moderate
+     - Not fixed yet. The slow range's fast-path tail (27 uA) could be cut
+       by the same factor as the sense ratio rose.
+     - loop
+     - Met with 0.5 degrees to spare (CI run of 89633e4, extracted core).

@@ -50,56 +50,65 @@ gates and raises READY after power-down.
 ## Results
 
 Figures marked extracted come from the drawn first stage (righolt_stage1's
-extracted netlist) with every other block as a schematic; the sfdr, step
-and loop benches take it, and so do all the others. The corner figures come
-from the sign-off run in CI of commit af4ec8a (`.ci/run` on a clean clone,
-2026-12-24); the circuits have not changed since. Supply, power-down, the function
-at tt, the range change at tt and the full-scale row come from `signoff sim`
-runs of the same circuits, because that CI run had not finished them when
-this table was written. The worst value is over the
-five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and both ranges where
-the row asks for them.
+extracted netlist) with every other block as a schematic; every bench of
+the sign-off takes it. The figures come from the sign-off run in CI of
+commit 89633e4 (`.ci/run` on a clean clone, 2026-12-25); the commits after
+it change only `signoff/pending` and the documents. The worst value is over
+the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and both ranges
+where the row asks for them.
 
-| Row | Limit | tt | Worst | Status |
+| Row | Limit | tt | Worst and other corners | Status |
 |---|---|---|---|---|
-| SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 60.1 dBc | 26.6 dBc (ss_cold); 46.3 ss_hot, 62.2 ff_hot, 65.6 ff_cold | missed |
-| Settling of a 1 V step to 0.1% (extracted) | at most 45 ns | 21.7 ns | 148.8 ns (ss_cold); 136.5 ss_hot, 24.3 ff_cold, 28.0 ff_hot | missed |
-| Tracking-loop phase margin (extracted) | at least 55 deg | 68.1 deg | 63.9 deg (ff_hot, slow) | met |
-| Common-mode loop phase margin (extracted) | at least 55 deg | 73.8 deg | 72.8 deg (ss_hot, slow, hold estimate) | met |
-| Wake to a held output within 0.1% | at most 1000 ns | 2099 ns | 2999 ns (ss_cold); 598 ff_cold | missed |
-| Offset, 30 samples in each range | 3 sigma at most 18 mV | 3 sigma 27.1 mV fast (sigma 9.0 mV) | | missed |
-| Supply current, fast, 10 MHz | at most 2 mA | 1.57 mA | | met |
-| Supply current, slow, 2 MHz | at most 0.5 mA | 0.495 mA | | met |
-| Function at tt, fast | at most 20 mV | 7.3 mV | | met |
-| Function, every corner, both ranges | at most 20 mV | 7.3 mV fast | 136 mV (ss_cold, fast); 52.9 ss_hot, 5.8 ff_cold, 3.2 ff_hot | missed |
-| Power-down current (stretch) | under 2 uA | | 0.20 uA (ff_hot) | met |
-| Samples marked valid by READY but more than 1 mV off | 0 | 15 | 22 (ss_hot); 0 ff_cold | missed |
-| Step settled within its track phase | 1 | 1 | 0 (ss_cold) | missed |
-| FAST changed while running | 0 samples | 4 | | missed |
-| Full-scale levels with 4 mismatch samples, slow | at most 20 mV | 15.7 mV | | met |
+| SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 60.6 dBc | 33.4 dBc (ss_cold); 50.4 ss_hot, 65.1 ff_cold, 62.0 ff_hot | missed |
+| Settling of a 1 V step to 0.1% (extracted) | at most 45 ns | 37.9 ns | 54.3 ns (ss_hot); 47.3 ss_cold, 30.8 ff_cold, 35.0 ff_hot | missed |
+| Tracking-loop phase margin (extracted) | at least 55 deg | | 63.8 deg (ff_hot, slow); 20 values up to 80.1 | met |
+| Common-mode loop phase margin (extracted) | at least 55 deg | | 55.5 deg (ff_hot, slow); 30 values up to 113.3 | met |
+| Wake to a held output within 0.1% (extracted) | at most 1000 ns | 1799 ns | 2899 ns (ss_cold); 2699 ss_hot, 598 ff_cold, 998 ff_hot | missed |
+| Offset, 30 samples in each range (extracted) | 3 sigma at most 18 mV | fast: -29.4 to +25.5 mV (sigma 9.14); slow: -17.0 to +17.2 mV (sigma 5.70) | | missed (fast) |
+| Supply current, fast, 10 MHz | at most 2 mA | 1.572 mA | | met |
+| Supply current, slow, 2 MHz | at most 0.5 mA | 0.494 mA | | met |
+| Function at tt, fast (extracted) | at most 20 mV | 3.1 mV | | met |
+| Function, every corner, both ranges (extracted) | at most 20 mV | 3.1 fast, 3.7 slow | 180.9 mV (ss_cold, fast); 32.3 ss_hot fast; slow range 18.0 at worst | missed |
+| Power-down current (stretch) | under 2 uA | | 0.198 uA (ff_hot) | met |
+| Samples marked valid by READY but more than 1 mV off | 0 | 11 | 23 (ss_cold); 20 ss_hot, 0 ff_cold, 5 ff_hot | missed |
+| Step settled within its track phase | 1 | 1 | 1 at every corner | met |
+| FAST changed while running | 0 samples | 3 | 5 (ss_cold); 3 ss_hot, 0 ff_cold, 1 ff_hot | missed |
+| Full-scale levels with 4 mismatch samples, slow | at most 20 mV | 15.9 mV | | met |
 
-The output common mode still limits the slow corners. At ss_cold it
-collapses, because the first-stage stack does not close at 1.7 V with the
-VFG level that the tails need. At tt it sits 60 to 110 mV below VCM after
-READY, and the step bench's common-mode error at the end of track is 99 mV
-at tt and 556 mV at ss_cold. The hold recovery is 7.6 to 14.3 ns over the
-corners. The model and the sequencer's bench and flow are not built yet.
-These items and every missed row are listed in `signoff/pending`. The
-design failures record each attempt.
+Other figures of the same run. The wake bench's common-mode error after
+READY is 56 mV at tt, 15 and 60 mV at ff_cold and ff_hot, and 135 and
+346 mV at ss_hot and ss_cold. The step bench's common-mode error at the end
+of track is 63 mV at tt, 18 and 21 mV at ff, and 173 and 288 mV at the slow
+corners; the hold recovery is 9.5 to 19.2 ns. HD3 is the largest spur at
+every corner but ss_cold, where a spur at bin 29 sets it (HD2 -39.5 dBc,
+HD3 -46.0 dBc there).
+
+The output common mode still limits the slow corners. At ss_cold the
+first-stage stack does not close at 1.7 V in the fast range. After READY
+the common mode starts from the wake-up tie's level and the slow path takes
+microseconds to bring it to VCM. The model and the sequencer's bench and
+flow are not built yet. These items and every missed row are listed in
+`signoff/pending`, and the design failures record each attempt.
 
 Each bench runs ngspice with one thread. The times below are wall times of
-single runs in the CI run named above, with eight runs in parallel on eight
-cores. The extracted core and the new common-mode path made every run two to
-four times longer than in the first circuit's sign-off, and that CI run took
-more than an hour (the 45-minute aim is missed).
+single runs in the CI run named above (from each run's deck to its output),
+with eight runs in parallel on eight cores. The whole `.ci/run` took 53
+minutes and 390 CPU minutes, against the 45-minute aim (missed). The slow
+range's benches step at most 1 ns since commit d57863c, which cut their
+runs about threefold.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| sfdr | 5 | 864 to 1146 s | 80 min |
-| offset | 60 | up to 622 s | 224 min |
-| wake | 5 | 386 to 468 s | 36 min |
-| loop | 10 | 161 to 264 s | 34 min |
-| step | 5 | 273 to 383 s | 27 min |
+| sfdr | 5 | 875 to 1029 s | 78 min |
+| offset | 60 | 96 to 171 s | 139 min |
+| wake | 5 | 381 to 497 s | 36 min |
+| func | 10 | 178 to 265 s | 34 min |
+| range | 5 | 267 to 385 s | 27 min |
+| step | 5 | 274 to 318 s | 25 min |
+| fullscale | 4 | 86 to 137 s | 8 min |
+
+The loop, supply and power-down runs print their figures from ngspice and
+write no waveform, so their times are not in this table.
 
 ## Tools and commands
 
