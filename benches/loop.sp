@@ -19,7 +19,7 @@
 Xbias IBIAS FAST 0 0 VBN VFG VDD 0 righolt_bias
 Xfgate INP INN FBP FBN VCM VFG 0 VDD FG1P FG1N FG2P FG2N FGCM FGREF VDD 0 righolt_fgate
 Xstage1 FG1P FG1N FG2P FG2N VBN A B Y VDD 0 righolt_stage1
-Xstage2 A B Y PHI PHINO VDD CMCI VBN OUTP OUTN VDD 0 righolt_stage2
+Xstage2 A B Y PHI PHINO VDD CMCI VBN FAST OUTP OUTN VDD 0 righolt_stage2
 Xcmfb FGCM FGREF VBN FAST VDD OUTP OUTN AF BF CMC VDD 0 righolt_cmfb
 Xclkgen CLK 0 PHI PHIB PHINO PHINOB HOLD CLKQ VDD 0 righolt_clkgen
 Cw_outp OUTP 0 30f

@@ -8,7 +8,7 @@ Xseq CLKQ PD FAST FGRST INSEL READY VDD VSS righolt_seq
 Xbias IBIAS FAST PD FGRST VBN VFG VDD VSS righolt_bias
 Xfgate INP INN OUTP OUTN VCM VFG FGRST INSEL FG1P FG1N FG2P FG2N FGCM FGREF VDD VSS righolt_fgate
 Xstage1 FG1P FG1N FG2P FG2N VBN A B Y VDD VSS righolt_stage1
-Xstage2 A B Y PHI PHINO INSEL CMC VBN OUTP OUTN VDD VSS righolt_stage2
+Xstage2 A B Y PHI PHINO INSEL CMC VBN FAST OUTP OUTN VDD VSS righolt_stage2
 Xcmfb FGCM FGREF VBN FAST INSEL OUTP OUTN A B CMC VDD VSS righolt_cmfb
 Xclkgen CLK PD PHI PHIB PHINO PHINOB HOLD CLKQ VDD VSS righolt_clkgen
 

@@ -21,48 +21,48 @@ Xpoff VPB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 
 * tail reference: 10 uA always, 30 uA more in the fast range
 Xmslow VBN VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmfast FS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xfastsw VBN FASTB FS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmfast FS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+Xfastsw VBN FASTB FS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* five fingers of the W 12 L 2 unit, so a sink of n fingers carries n/5 of
+* the 40 uA (fast) or 10 uA (slow) reference
+Xvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9
 Xvbnoff VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* VFG replica: the input device at its own density over a 0.28 V tail
-* drop at tt, so the split tails stay saturated when the output common mode
-* falls and M1 keeps its VDSAT at the full-scale peak (0.33 V cost 4.7 dB of
-* SFDR at tt once the reset copy below gave the gates their intended level);
-* 15 uA in normal running, and while FGRST is high a copy 21 times
-* larger joins it to charge the gates. The copy is 21 units of the replica's
-* own devices: a single W 126 device falls in another bin of the kit's
-* models, which gave 9% less current and a VFG 44 mV low during reset
-Xmfg VFG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xfgd VFG VFG FGS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xfgr FGS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xmfgb FBS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=21
+* VFG replica: one input-pair finger (W 12 L 1) at its own 16 uA over a
+* resistor that stands for the tail sink's VDSAT, the lower source's fall at
+* full scale and 50 mV (about 0.21 V at ss_cold); while FGRST is high a copy
+* 21 times larger joins it to charge the gates. The copy is 21 units of the
+* replica's own devices, because a single wide device gave another current
+* per um and a VFG 44 mV low during reset
+Xmfg VFG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+Xfgd VFG VFG FGS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xfgr FGS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xmfgb FBS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 m=21
 * W 36 keeps its drop near 30 mV, so the copy's pfet sees the replica's VSD
 Xfgbsw VFGB FGRSTB FBS VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
-Xfgbd VFGB VFGB FGBS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=21
+Xfgbd VFGB VFGB FGBS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=21
 * 21 units of Xfgr in parallel keep the two drops equal
-Xfgbr1 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr2 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr3 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr4 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr5 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr6 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr7 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr8 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr9 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr10 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr11 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr12 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr13 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr14 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr15 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr16 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr17 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr18 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr19 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr20 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
-Xfgbr21 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+Xfgbr1 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr2 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr3 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr4 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr5 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr6 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr7 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr8 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr9 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr10 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr11 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr12 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr13 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr14 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr15 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr16 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr17 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr18 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr19 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr20 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
+Xfgbr21 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
 Xfgbn VFG FGRST VFGB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xfgbp VFG FGRSTB VFGB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -10,17 +10,21 @@ Xfc VDD FGCM SF VSS sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=2
 Xfa A FGREF SF VSS sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 Xfb B FGREF SF VSS sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* tail: 27 uA in both ranges and 190 uA more in the fast range, so the
-* slow range, which needs a crossover near fu/8 only, pays little for it
-Xta SF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.6 as=1.6 pd=11.58 ps=11.58
-Xtb TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
-Xts SF FAST TB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail: 16 fingers of the W 12 L 2 sink unit in both ranges and 16 more in
+* the fast range (256 uA fast, 32 uA slow); a quarter of it reaches each of
+* A and B, and the output stage's sinks carry a copy of that quarter
+Xta SF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=2 nf=16 ad=27.84 as=27.84 pd=198.96 ps=198.96
+Xtb TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=2 nf=16 ad=27.84 as=27.84 pd=198.96 ps=198.96
+Xts SF FAST TB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * boost: a second stage on the same gates whose output X drives two more
-* halves at A and B, for DC gain below its zero (Rx, Cx near 3 MHz)
+* halves at A and B, for DC gain below its zero (Rx, Cx near 3 MHz); Rx0
+* to the halves' reference level makes it a lag of finite gain (near 10), so
+* at balance the halves carry their ratioed 32 uA and the boost cannot wind
+* against the slow path
 Xg1 X FGCM SG VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xg2 XD FGREF SG VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xgt SG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgt SG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xgd XD XD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xgo X XD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrx X XZ VSS sky130_fd_pr__res_high_po w=0.35 l=16
@@ -28,13 +32,14 @@ Xcx XZ VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 Xha A X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xhb B X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* X and Cx start each release from X0, the halves' gate at a fifth of
-* their nominal current density, so the boost does not wind up while the
-* sense gates sit at reset
-Xr1 RP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* X0: one sink finger's current into a quarter of a half, so each half
+* carries four sink fingers' current at balance, which the output stage's
+* sinks copy; X and Cx also start each release from X0
+Xr1 RP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xr2 RP RP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xr3 X0 RP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xr4 X0 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xr4 X0 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+Xrx0 X X0 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 Xxr X INSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xxz XZ INSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -50,7 +55,7 @@ Cw_sg SG VSS 3f
 * slow loop, high DC gain, and the whole tail for slewing CMC
 Xc1 DC FGCM SC VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xc2 CMC FGREF SC VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xct SC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xct SC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * mirror load; a rising output common mode raises CMC
 Xpd DC DC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

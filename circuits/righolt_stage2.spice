@@ -1,5 +1,5 @@
 * righolt_stage2
-.subckt righolt_stage2 A B Y PHI PHINO INSEL CMC VBN OUTP OUTN VDD VSS
+.subckt righolt_stage2 A B Y PHI PHINO INSEL CMC VBN FAST OUTP OUTN VDD VSS
 
 * while INSEL is low both switch pairs stay closed, so A, B, Y, GP and GN
 * sit together on the load diodes; the outputs then have no Miller-multiplied
@@ -25,28 +25,35 @@ Xs2 B TRK GN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 Xs3 A HLD Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs4 B HLD Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output pfets, short L; their current follows the VSG of the load pair
-Xm7 OUTP GP VDD VDD sky130_fd_pr__pfet_01v8 w=110 l=0.5 ad=31.9 as=31.9 pd=220.58 ps=220.58
-Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=110 l=0.5 ad=31.9 as=31.9 pd=220.58 ps=220.58
+* output pfets: 24 fingers of the load pair's W 15 L 0.5 finger against its
+* 32, so each carries three quarters of M5's current at every corner
+Xm7 OUTP GP VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd=367.2 ps=367.2
+Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd=367.2 ps=367.2
 
 * sinks: mirrors of VBN sized near the pfets' current at tt, whose gates
 * follow GP through Cb for the first few ns of a slew (Rb Cb about 6 ns),
 * so both output edges are boosted; in hold Rb is cut and the gates float,
 * so Cb no longer loads GP and each sink helps its pfet recover from the
 * next stage's charge
-Xm9b OUTP G9P VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+* fixed share in W 12 L 2 sink fingers: three quarters of M5's 32 tail,
+* 4 boost and 4 + 4 fast-path fingers, less the 3 of the trim share
+Xm9b OUTP G9P VSS VSS sky130_fd_pr__nfet_01v8 w=324 l=2 nf=27 ad=46.98 as=46.98 pd=335.72 ps=335.72
+Xm9f OUTP G9P S9F VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.44 ps=39.44
+Xs9f S9F FAST VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcbp GP G9P sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xrbp VBN RBP VSS sky130_fd_pr__res_high_po w=0.35 l=4
 Xsbp RBP TRK G9P VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xm10b OUTN G10N VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+Xm10b OUTN G10N VSS VSS sky130_fd_pr__nfet_01v8 w=324 l=2 nf=27 ad=46.98 as=46.98 pd=335.72 ps=335.72
+Xm10f OUTN G10N S10F VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.44 ps=39.44
+Xs10f S10F FAST VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcbn GN G10N sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xrbn VBN RBN VSS sky130_fd_pr__res_high_po w=0.35 l=4
 Xsbn RBN TRK G10N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* slow common-mode trim on CMC; small, so the slow loop crosses well below
-* the fast one and stays damped in hold, where only it acts
-Xm9a OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xm10a OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* slow common-mode trim on CMC: three sink fingers, so the balance sits at
+* CMC = VBN and the trim spans about a tenth of M7's current
+Xm9a OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.44 ps=39.44
+Xm10a OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.44 ps=39.44
 
 * 5 pF from Y to VDD damps the common-mode resonance between Y and the
 * Miller-multiplied outputs (2.5 MHz, +10 dB without it)
