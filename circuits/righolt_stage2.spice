@@ -36,24 +36,25 @@ Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd
 * so Cb no longer loads GP and each sink helps its pfet recover from the
 * next stage's charge
 * fixed share in W 12 L 2 sink fingers: three quarters of M5's 32 tail,
-* 4 boost and 4 + 4 fast-path fingers, less the 3 of the trim share
-Xm9b OUTP G9P VSS VSS sky130_fd_pr__nfet_01v8 w=324 l=2 nf=27 ad=46.98 as=46.98 pd=335.72 ps=335.72
+* 4 boost and 4 + 4 fast-path fingers, less the 5 of the trim share
+Xm9b OUTP G9P VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=25 ad=43.5 as=43.5 pd=311.0 ps=311.0
 Xm9f OUTP G9P S9F VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.44 ps=39.44
 Xs9f S9F FAST VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcbp GP G9P sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xrbp VBN RBP VSS sky130_fd_pr__res_high_po w=0.35 l=4
 Xsbp RBP TRK G9P VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xm10b OUTN G10N VSS VSS sky130_fd_pr__nfet_01v8 w=324 l=2 nf=27 ad=46.98 as=46.98 pd=335.72 ps=335.72
+Xm10b OUTN G10N VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=25 ad=43.5 as=43.5 pd=311.0 ps=311.0
 Xm10f OUTN G10N S10F VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.44 ps=39.44
 Xs10f S10F FAST VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcbn GN G10N sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xrbn VBN RBN VSS sky130_fd_pr__res_high_po w=0.35 l=4
 Xsbn RBN TRK G10N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* slow common-mode trim on CMC: three sink fingers, so the balance sits at
-* CMC = VBN and the trim spans about a tenth of M7's current
-Xm9a OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.44 ps=39.44
-Xm10a OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.44 ps=39.44
+* slow common-mode trim on CMC: five sink fingers, so the balance sits at
+* CMC = VBN and the trim covers the 7% spread of M7 against the fixed
+* share (its VSD is 0.3 V below M5's at ss_cold) with half again in reserve
+Xm9a OUTP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9
+Xm10a OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9
 
 * 5 pF from Y to VDD damps the common-mode resonance between Y and the
 * Miller-multiplied outputs (2.5 MHz, +10 dB without it)
