@@ -117,6 +117,22 @@ Ri4p INS INP4 50
 Ri4n INS INN4 50
 Xfp INP4 INN4 VCM4 IB4 CLK4 FAST4 HX VDD 0 0 0 INJA OP4 ON4 righolt_loopcut lf=1e6 cf=1
 
+* every loop closed with a DC differential input of 0.5 V; a common-mode
+* current into both outputs shows how much of the output common mode turns
+* into differential output
+Ib5 VREF IB5 10u
+Rb5 VREF IB5 10meg
+Rcm5 VCMS VCM5 1k
+Rclk5 CLKS CLK5 50
+Rfs5 FASTS FAST5 50
+Vi5p IN5P 0 1.15
+Vi5n IN5N 0 0.65
+Ri5p IN5P INP5 50
+Ri5n IN5N INN5 50
+Iq5p 0 OP5 dc 0 ac 1u
+Iq5n 0 ON5 dc 0 ac 1u
+Xcmd INP5 INN5 VCM5 IB5 CLK5 FAST5 HX VDD 0 0 0 0 OP5 ON5 righolt_loopcut
+
 * whole loop for the hold state: a DC point cannot hold GP at its tracked
 * value, so the common-mode loop in hold is judged from a transient step
 Vclk3 CK3 0 pulse({vdd} 0 1u 0.2n 0.2n 10u 20u)
@@ -137,6 +153,10 @@ set num_threads=1
 
 * margin to the nearer of +180 and -180 degrees at a falling 0 dB crossing
 define margin(p) 180-abs(p-360*floor((p+180)/360))
+
+op
+let cmc_track = v(xdiff.cmc)
+echo "cmc_track_v = $&cmc_track"
 
 foreach closed 0 1
   set state = open
@@ -160,10 +180,17 @@ foreach closed 0 1
   meas ac fs when db_ts=0 fall=last
   meas ac phs find ph_ts when db_ts=0 fall=last
   meas ac ff0 find db_tf at=10k
+  meas ac t0 find db_t at=10k
+  let cmd = abs(v(op5)-v(on5))/abs((v(op5)+v(on5))/2)
+  meas ac cmdiff find cmd at=10k
   let peak = vecmax(db_tf)
   let pm = margin(phu)
   let pmw = margin(phw)
   let pms = margin(phs)
+  echo "t0_track_{$state}_db = $&t0"
+  echo "t0_db = $&t0"
+  echo "cm_to_diff_{$state}_vv = $&cmdiff"
+  echo "cm_to_diff_vv = $&cmdiff"
   echo "fu_track_{$state}_hz = $&fu"
   echo "pm_track_{$state}_deg = $&pm"
   echo "pm_deg = $&pm"
@@ -201,6 +228,8 @@ alter @c.xfp.cfb[capacitance] = 1e-18
 tran 1n 3u
 let cm = (v(op3)+v(on3))/2
 meas tran cmbase find cm at=1.49u
+meas tran cmc_hold_v find v(xhold.cmc) at=1.49u
+echo "cmc_hold_v = $&cmc_hold_v"
 meas tran cmend find cm at=2.95u
 meas tran cmpeak max cm from=1.5u to=2.95u
 meas tran cmtrough min cm from=1.5u to=2.95u
