@@ -27,8 +27,8 @@ Xg2 XD FGREF SG VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 Xgt SG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xgd XD XD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xgo X XD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrx X XZ VSS sky130_fd_pr__res_high_po w=0.35 l=16
-Xcx XZ VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+Xrx X XZ VSS sky130_fd_pr__res_high_po w=0.35 l=50
+Xcx XZ VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 Xha A X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xhb B X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
