@@ -41,13 +41,13 @@ Xrfp VCM FGREF sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 Xrfn VCM FGREF sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 Xfrf FGREF VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
-* reset to VFG; low-Vt because VFG is too close to a pfet threshold below VDD
-Xr1p FG1P FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xr1n FG1N FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xr2p FG2P FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xr2n FG2N FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrcm FGCM FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrrf FGREF FGRSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reset to VFG
+Xr1p FG1P VFG FGRST FGRSTB VDD VSS righolt_fgate_reset
+Xr1n FG1N VFG FGRST FGRSTB VDD VSS righolt_fgate_reset
+Xr2p FG2P VFG FGRST FGRSTB VDD VSS righolt_fgate_reset
+Xr2n FG2N VFG FGRST FGRSTB VDD VSS righolt_fgate_reset
+Xrcm FGCM VFG FGRST FGRSTB VDD VSS righolt_fgate_reset
+Xrrf FGREF VFG FGRST FGRSTB VDD VSS righolt_fgate_reset
 
 * pseudo-resistors: one unit to VFG and three from the plate keep the
 * divider's ratio at DC, so the loop still has feedback there
@@ -91,10 +91,18 @@ Cw_plop PLOP VSS 10f
 Cw_plon PLON VSS 10f
 .ends righolt_fgate
 
-* transmission gate, on while EN is high
+* transmission gate, on while EN is high; each gate has its own inverter,
+* so INSEL and INSELB see two small inputs instead of the switches' 0.4 pF
 .subckt righolt_fgate_tg X Y EN ENB VDD VSS
-Xn X EN Y VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xp X ENB Y VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xgpp GP EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgpn GP EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgnp GN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgnn GN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drains on the plate side, where the fewer strips keep Ron C down
+Xn X GN Y VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xp X GP Y VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+Cw_gp GP VSS 5f
+Cw_gn GN VSS 2f
 .ends righolt_fgate_tg
 
 * pseudo-resistor: two diode-connected pfets back to back
@@ -102,3 +110,9 @@ Xp X ENB Y VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 
 Xa M M X X sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xb M M Y Y sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends righolt_fgate_pr
+
+* reset switch, on while RST is high
+.subckt righolt_fgate_reset G VFG RST RSTB VDD VSS
+Xn G RST VFG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xp G RSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends righolt_fgate_reset
