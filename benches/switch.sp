@@ -5,11 +5,11 @@
 * Differential load on an output plate, the largest of the four, at the
 * cap-high MIM density (2.231 fF/um2, 0.35 fF/um of edge): the 11 um feedback
 * capacitor (285 fF) in series with the rest of its gate, which is the 12.2 um
-* fixed capacitor (349 fF), the W 48 L 2 input device's whole oxide (about
+* fixed capacitor (349 fF), the 96 um2 input device's whole oxide (about
 * 800 fF) and 10 fF of wiring and switches, gives 229 fF; the 8 um sense
 * capacitor (154 fF) counts whole, because a differential signal leaves FGCM
-* still; and 10 fF of plate wiring. 393 fF is rounded up to cover pairs of
-* up to W 192 L 1. The switches' own capacitance is measured below.
+* still; and 10 fF of plate wiring. 393 fF is rounded up to cover input
+* devices of up to 192 um2. The switches' own capacitance is measured below.
 .param cplate = 0.42p
 
 Vdd VDD 0 {vdd}

@@ -91,14 +91,18 @@ Cw_plop PLOP VSS 10f
 Cw_plon PLON VSS 10f
 .ends righolt_fgate
 
-* transmission gate, on while EN is high; each gate has its own inverter,
-* so INSEL and INSELB see two small inputs instead of the switches' 0.4 pF
+* transmission gate, on while EN is high; each device gate has its own
+* inverter, so the control nets see two small inputs instead of 0.4 pF.
+* The inverters are L 0.5 because sixteen of them at L 0.15 leaked 0.8 uA
+* at ff_hot in power-down
 .subckt righolt_fgate_tg X Y EN ENB VDD VSS
 Xgpp GP EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xgpn GP EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xgnp GN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xgnn GN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drains on the plate side, where the fewer strips keep Ron C down
+* W 40 and W 128 put Ron C of an output plate near 0.09 ns at ss_cold,
+* where both devices are weak near 0.92 V; drains on the plate side, where
+* the fewer strips keep that capacitance down
 Xn X GN Y VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 Xp X GP Y VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
 Cw_gp GP VSS 5f
@@ -111,7 +115,10 @@ Xa M M X X sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xb M M Y Y sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends righolt_fgate_pr
 
-* reset switch, on while RST is high
+* reset switch, on while RST is high; the nfet passes the low VFG levels
+* and the power-down level, where a pfet alone had 359 kohm at 0.7 V, and
+* W 4/8 keep a gate within 1 mV of VFG against the pseudo-resistors' current
+* at ss_cold
 .subckt righolt_fgate_reset G VFG RST RSTB VDD VSS
 Xn G RST VFG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xp G RSTB VFG VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

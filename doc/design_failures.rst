@@ -324,6 +324,55 @@ degenerated split tails and the bleed sources above.
    a higher VFG drop for the tails, and the hold-state margin recovered.
    SFDR at ss_cold stays missed at 26.6 dBc (extracted, sign-off run).
 
+Switches at ss_cold
+-------------------
+
+At ss, 1.7 V and -40 C the thresholds of nfet_01v8 and pfet_01v8 add to
+more than the supply, so every switch that carries a signal or VFG was swept
+by the switch bench (``signoff sim signoff/righolt.toml switch --schematic``
+at each corner). Ron is taken from a 1 mV difference at each DC level, and
+the plate's capacitance from an AC current at 1 MHz with the output plate's
+divider load (0.42 pF) and both switches on the plate.
+
+==================  ==============================  ==============================
+Switch              Before                          After
+==================  ==============================  ==============================
+plate, Ron C        0.480 ns (1049 ohm at 0.93 V)   0.089 ns (143 ohm at 0.91 V)
+reset, worst Ron    359 kohm at 0.70 V              2.24 kohm at 0.92 V
+next stage, Ron     41.7 kohm at 0.95 V             1049 ohm at 0.93 V
+==================  ==============================  ==============================
+
+Figures at ss_cold. Before, the plate switch was a low-Vt W 8/16 gate, the
+reset switch a low-Vt pfet W 1 L 0.35, and the bench's next stage a
+regular-Vt W 8/16 gate. The plate switch's Ron C was 0.218 ns at tt,
+0.324 at ss_hot, 0.143 at ff_cold and 0.164 at ff_hot, and is now 0.040,
+0.061, 0.026 and 0.030 ns. The plate switch is now a low-Vt W 40/128 gate,
+the reset switch a low-Vt W 4/8 gate and the next stage a low-Vt W 8/16
+gate. HOLD's load stays at 46 to 47 fF.
+
+In the wake bench at ss_cold (a scratch copy that saves VFG, the six gates
+and FGRST) the gates sat 11.3 to 18.3 mV below VFG 1 ns before FGRST fell
+at edge 3, and now sit 0.37 to 0.90 mV below it. The remainder is the
+pseudo-resistors' current from the gates to the plates on VCM through the
+switch. VFG itself was then 12.7 mV below its running value (24.9 mV
+before), because the bias's reset copy holds it at another level.
+
+The wider plate switch costs capacitance at the pins. A closed switch with
+its plate load shows 0.65 to 1.04 pF from the pin at tt over 0.5 to 1.3 V,
+against 0.47 to 0.51 pF before. In the loop bench at tt in the fast range
+(schematic, with the low-Vt next stage as well) the tracking loop's phase
+margin with the next stage's switch closed fell from 74.4 to 71.3 degrees.
+At ff_hot in the slow range the smallest margins stayed at 64.9 degrees
+(65.1 before) for the tracking loop and 60.2 degrees (60.1) for the
+common-mode loop.
+
+1. Each of the plate switch's two device gates was given its own inverter
+   at L 0.15 (W 4/2 and W 2/1), so that INSEL and INSELB do not carry the
+   switches' 0.4 pF of gate. The power-down current at ff_hot (pd bench,
+   schematic) rose from 0.198 to 1.023 uA, because sixteen short inverters
+   leak at 85 C. At L 0.5 (W 2/2 and W 1/1) it is 0.199 uA, so the longer
+   inverters were kept.
+
 Run time of the slow-range benches
 ----------------------------------
 
