@@ -28,6 +28,16 @@ Xfastsw VBN FASTB FS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 Xvbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9
 Xvbnoff VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* VBN carries about 20 pF of sink gates, which its 40 uA alone charges in
+* about 0.5 us; while FGRST is high a copy four times as large joins it, so
+* VBN settles before the gates are released
+Xmslowb FBX VPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xmfastb FFX VPB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=6.96 as=6.96 pd=52.64 ps=52.64
+Xfastswb FBX FASTB FFX VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xvbsw VBNC FGRSTB FBX VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xvbnb VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=20 ad=34.8 as=34.8 pd=248.6 ps=248.6
+Xvbtie VBN FGRST VBNC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * VFG replica: one input-pair finger (W 12 L 1) at its own 16 uA over a
 * resistor that stands for the tail sink's VDSAT, the lower source's fall at
 * full scale and 50 mV (about 0.21 V at ss_cold); while FGRST is high a copy
@@ -68,6 +78,7 @@ Xfgbp VFG FGRSTB VFGB VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32
 
 * estimated wiring
 Cw_vbn VBN VSS 10f
+Cw_vbnc VBNC VSS 5f
 Cw_vfg VFG VSS 20f
 Cw_vfgb VFGB VSS 10f
 Cw_vpb VPB VSS 5f
