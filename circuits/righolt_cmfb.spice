@@ -39,7 +39,7 @@ Xr1 RP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=
 Xr2 RP RP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xr3 X0 RP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xr4 X0 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-Xrx0 X X0 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+Xrx0 X X0 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 Xxr X INSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xxz XZ INSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -36,15 +36,19 @@ Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd
 * so Cb no longer loads GP and each sink helps its pfet recover from the
 * next stage's charge
 * fixed share in W 12 L 2 sink fingers: three quarters of M5's 32 tail,
-* 4 boost and 4 + 4 fast-path fingers, less the 5 of the trim share
-Xm9b OUTP G9P VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=25 ad=43.5 as=43.5 pd=311.0 ps=311.0
-Xm9f OUTP G9P S9F VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.44 ps=39.44
+* 4 boost and 4 + 4 fast-path fingers, less the 5 of the trim share and 2
+* for M7's lower VSD and the tails' lower VDS against their references,
+* which the loop bench showed as CMC 50 mV below VBN at tt; the fast-range
+* group is 2 fingers, not 3, for the same reason (X 140 mV below X0 at
+* ss_cold with 3)
+Xm9b OUTP G9P VSS VSS sky130_fd_pr__nfet_01v8 w=276 l=2 nf=23 ad=40.02 as=40.02 pd=286.12 ps=286.12
+Xm9f OUTP G9P S9F VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=26.96 ps=26.96
 Xs9f S9F FAST VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcbp GP G9P sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xrbp VBN RBP VSS sky130_fd_pr__res_high_po w=0.35 l=4
 Xsbp RBP TRK G9P VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xm10b OUTN G10N VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=25 ad=43.5 as=43.5 pd=311.0 ps=311.0
-Xm10f OUTN G10N S10F VSS sky130_fd_pr__nfet_01v8 w=36 l=2 nf=3 ad=5.22 as=5.22 pd=39.44 ps=39.44
+Xm10b OUTN G10N VSS VSS sky130_fd_pr__nfet_01v8 w=276 l=2 nf=23 ad=40.02 as=40.02 pd=286.12 ps=286.12
+Xm10f OUTN G10N S10F VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=26.96 ps=26.96
 Xs10f S10F FAST VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcbn GN G10N sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xrbn VBN RBN VSS sky130_fd_pr__res_high_po w=0.35 l=4
