@@ -8,16 +8,16 @@
 .include fixture.spice
 
 * The analog blocks wired as in righolt_analog, with the sequencer's settled
-* outputs (FGRST low, INSEL high) driven by the bench. Each copy breaks one
-* loop: the feedback plates (tracking loop and whole common-mode loop), the
-* slow path at CMC, or the fast path at its drains into A and B.
+* outputs (FGRST low, OUTSEL and INSEL high) driven by the bench. Each copy
+* breaks one loop: the feedback plates (tracking loop and whole common-mode
+* loop), the slow path at CMC, or the fast path at its drains into A and B.
 * A DC operating point cannot represent gates that only hold charge, so each
 * floating gate gets 1 Gohm to VFG and 3 Gohm from its plate, in the ratio of
 * its capacitors; they set the DC point and vanish above 1 kHz.
 .subckt righolt_loopcut INP INN VCM IBIAS CLK FAST HX VDD INJP INJN INJC INJA OUTP OUTN
 + params: ld=1n cd=1e-18 lc=1n cc=1e-18 lf=1n cf=1e-18
 Xbias IBIAS FAST 0 0 VBN VFG VDD 0 righolt_bias
-Xfgate INP INN FBP FBN VCM VFG 0 VDD FG1P FG1N FG2P FG2N FGCM FGREF VDD 0 righolt_fgate
+Xfgate INP INN FBP FBN VCM VFG 0 VDD VDD FG1P FG1N FG2P FG2N FGCM FGREF VDD 0 righolt_fgate
 Xstage1 FG1P FG1N FG2P FG2N VBN A B Y VDD 0 righolt_stage1
 Xstage2 A B Y PHI PHINO VDD CMCI VBN OUTP OUTN VDD 0 righolt_stage2
 Xcmfb FGCM FGREF VBN FAST VDD OUTP OUTN AF BF CMC VDD 0 righolt_cmfb

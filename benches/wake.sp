@@ -1,4 +1,4 @@
-* righolt wake: supply ramp with PD high, release, 1 V input, fast range
+* righolt wake: supply ramp with PD high, release, 0.5 V differential input, fast range
 .include ../circuits/righolt.spice
 .include ../build/rtl/righolt_seq.spice
 .include fixture.spice
@@ -15,7 +15,7 @@ Vinn SN 0 0.65
 
 Xbench SP SN CLKS FASTS PDS OUTP OUTN CAPP CAPN HOLD READY VDD righolt_fixture
 
-.save v(capp) v(capn) v(outp) v(outn) v(hold) v(ready)
+.save v(capp) v(capn) v(outp) v(outn) v(hold) v(ready) v(xbench.xdut.clkq)
 .tran 0.1n {trel + 30*tclk} 0 0.2n
 
 .control
@@ -25,8 +25,9 @@ let cap = v(capp)-v(capn)
 let hold = v(hold)
 let ready = v(ready)
 let outcm = (v(outp)+v(outn))/2
+let clkq = v(xbench.xdut.clkq)
 set wr_singlescale
 set wr_vecnames
-wrdata run.dat cap hold ready outcm
+wrdata run.dat cap hold ready outcm clkq
 .endc
 .end

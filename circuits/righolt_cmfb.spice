@@ -1,5 +1,5 @@
 * righolt_cmfb
-.subckt righolt_cmfb FGCM FGREF VBN FAST INSEL OUTP OUTN A B CMC VDD VSS
+.subckt righolt_cmfb FGCM FGREF VBN FAST OUTSEL OUTP OUTN A B CMC VDD VSS
 
 * fast path into the first stage
 
@@ -35,8 +35,8 @@ Xr1 RP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 Xr2 RP RP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xr3 X0 RP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xr4 X0 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xxr X INSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xxz XZ INSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xxr X OUTSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xxz XZ OUTSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wiring
 Cw_sf SF VSS 10f
@@ -60,20 +60,37 @@ Xpo CMC DC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 Xrz CMC CZ VSS sky130_fd_pr__res_high_po w=0.35 l=16
 Xccmc CZ VSS sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
-* while the plates sit at VCM both outputs are tied to CMC, so the sinks
-* run as diodes against M7/M8 and Ccmc stores the gate voltage that
-* balances them
-Xinp INSELB INSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xinn INSELB INSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xhpn OUTP INSELB CMC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhpp OUTP INSEL CMC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xhnn OUTN INSELB CMC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhnp OUTN INSEL CMC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xzn CMC INSELB CZ VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xzp CMC INSEL CZ VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* while OUTSEL is low CMC and Ccmc are held on CMR, where four diodes of
+* the trim's own finger each carry the share's nominal current, so the
+* sinks start near their balance. Four in parallel charge the 6 pF in the
+* 250 ns between release and OUTSEL. The branch runs only while OUTSEL is
+* low, because the slow range has little supply current to spare. Xqn sets
+* 32 uA in the fast range, half of what Xm9a carries at tt in normal running
+* (64.4 uA, operating point of the loop bench); redo it whenever the output
+* stage is resized
+Xinp OUTSELB OUTSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xinn OUTSELB OUTSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* VBN's own density: Xvbn is W 8 at 35.5 uA
+Xqn QN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.3 l=1 ad=2.12 as=2.12 pd=15.18 ps=15.18
+Xqs QP OUTSELB QN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide, so the turn keeps its VSD at ss_cold; 1 to 4
+Xqd QP QP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xqo CMR QP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+Xqoff QP OUTSELB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* the same W and L as Xm9a and Xm10a
+Xqc1 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xqc2 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xqc3 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xqc4 CMR CMR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhn CMC OUTSELB CMR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xhp CMC OUTSEL CMR VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xzn CMC OUTSELB CZ VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xzp CMC OUTSEL CZ VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wiring
 Cw_cmc CMC VSS 10f
 Cw_dc DC VSS 3f
 Cw_sc SC VSS 5f
+Cw_qp QP VSS 5f
+Cw_cmr CMR VSS 5f
 .ends righolt_cmfb

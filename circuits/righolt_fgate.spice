@@ -1,21 +1,23 @@
 * righolt_fgate
-.subckt righolt_fgate INP INN OUTP OUTN VCM VFG FGRST INSEL FG1P FG1N FG2P FG2N FGCM FGREF VDD VSS
+.subckt righolt_fgate INP INN OUTP OUTN VCM VFG FGRST OUTSEL INSEL FG1P FG1N FG2P FG2N FGCM FGREF VDD VSS
 
 * control inverters
 Xrsp FGRSTB FGRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xrsn FGRSTB FGRST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xisp INSELB INSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xisn INSELB INSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xosp OUTSELB OUTSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xosn OUTSELB OUTSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* plate switches: pin on INSEL, VCM otherwise; low-Vt so mid-supply passes
+* plate switches: pin on INSEL (OUTSEL on the outputs), VCM otherwise; low-Vt so mid-supply passes
 Xsip PLIP INP INSEL INSELB VDD VSS righolt_fgate_tg
 Xsic PLIP VCM INSELB INSEL VDD VSS righolt_fgate_tg
 Xsin PLIN INN INSEL INSELB VDD VSS righolt_fgate_tg
 Xsnc PLIN VCM INSELB INSEL VDD VSS righolt_fgate_tg
-Xsop PLOP OUTP INSEL INSELB VDD VSS righolt_fgate_tg
-Xsoc PLOP VCM INSELB INSEL VDD VSS righolt_fgate_tg
-Xson PLON OUTN INSEL INSELB VDD VSS righolt_fgate_tg
-Xsnn PLON VCM INSELB INSEL VDD VSS righolt_fgate_tg
+Xsop PLOP OUTP OUTSEL OUTSELB VDD VSS righolt_fgate_tg
+Xsoc PLOP VCM OUTSELB OUTSEL VDD VSS righolt_fgate_tg
+Xson PLON OUTN OUTSEL OUTSELB VDD VSS righolt_fgate_tg
+Xsnn PLON VCM OUTSELB OUTSEL VDD VSS righolt_fgate_tg
 
 * pair dividers, k = 0.24 / (0.24 + 0.28 + gate) near 0.27 with the W 48
 * input devices

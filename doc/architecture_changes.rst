@@ -20,7 +20,7 @@ circuit each sink is split:
   current, about 40 uA at 0.9 V gate voltage, so the common-mode loop trims
   rather than sets the sink current.
 
-The stage has an INSEL input. While INSEL is low both switch pairs are
+The stage has an OUTSEL input. While OUTSEL is low both switch pairs are
 closed (A, B, Y, GP and GN joined). Otherwise S1/S2 follow PHI and S3/S4
 follow PHINO as planned.
 
@@ -29,10 +29,13 @@ Common-mode feedback (righolt_cmfb)
 
 The sense pair's tail is biased from VBN (1 uA per side in the fast range,
 a quarter of that in the slow range) instead of a separate VBCM. CMC carries
-6 pF in series with about 17 kohm to VSS. While INSEL is low both outputs are
-tied to CMC (so M9a/M10a run as diodes against M7/M8), and the 17 kohm is
-bypassed, so CMC holds the balancing voltage when the plates return to the
-pins. This replaces the planned replica bias of CMC.
+6 pF in series with about 17 kohm to VSS. The outputs are not tied to CMC
+(design review G4). While OUTSEL is low, CMC and the 6 pF (the 17 kohm
+bypassed) are held on CMR, the level of four diodes of the trim's own finger
+(W 2 L 1), each at 32 uA in the fast range, mirrored from VBN. The branch is
+cut while OUTSEL is high. The 32 uA is half of what M9a carries at tt in
+normal running (64.4 uA, an operating point of the loop bench) and must be
+taken again when the output stage is resized.
 
 First stage (righolt_stage1)
 ----------------------------
@@ -77,7 +80,7 @@ waveforms recorded in the design failures.
 * The low-frequency boost is a second stage on FGCM and FGREF with a mirror
   load. Its output X, with Rx and Cx (a zero near 3 MHz), drives two more
   halves at A and B (W 10 L 5 each). X and Cx are tied to a replica of the
-  halves' gate while INSEL is low, so the boost starts each release from a
+  halves' gate while OUTSEL is low, so the boost starts each release from a
   known point. Its DC gain is not set by a resistor: both resistor versions
   tried made the common mode worse.
 * The slow path keeps its 1 uA pair into 6 pF. Four and sixteen times more
@@ -85,7 +88,7 @@ waveforms recorded in the design failures.
   of the sinks is W 2 L 1, and the fixed share is W 75 L 1, near the pfets'
   current at tt.
 * The slow path is not closed against VCM at wake (V3). The wake-up tie of
-  the first circuit is kept.
+  the first circuit was replaced by the OUTSEL scheme below.
 
 First stage without bleed sources
 ---------------------------------
@@ -134,3 +137,18 @@ dividers', which returns the closed-loop gain that the finite loop gain
 loses at tt (the function error at tt went from 23.4 to 7.3 mV on the
 extracted core). The loop gain itself is below the planned 46 dB, because
 the degeneration halves the pairs' transconductance.
+
+Wake-up with OUTSEL
+-------------------
+
+The sequencer has a fourth output, OUTSEL. It rises on the falling CLKQ edge
+that follows edge 3 and falls at once whenever FGRST rises (PD, or a rerun
+after a change of FAST), through a negative-edge flip-flop reset by PD and a
+gate with the FGRST flip-flop. The plates on OUTP and OUTN (feedback and
+common-mode sense) follow OUTSEL and the input plates INSEL. The switch
+gating of righolt_stage2 and the boost's reset follow OUTSEL as well.
+
+In this circuit the falling CLKQ edge starts a hold phase, so from OUTSEL
+until edge 4 the tracking loop and the fast common-mode path are open and
+the outputs stay where they drifted while nothing held them. The wake rows
+are missed by far (see the design failures).

@@ -371,3 +371,49 @@ drawn core and the linearity.
 Two attempts were made in this circuit; with the term estimate above they
 show that the remaining terms sit in the drawn first stage. The row stays
 open.
+
+Wake-up with OUTSEL
+-------------------
+
+The wake-up tie of the outputs to CMC was replaced by the scheme of design
+review G4: no tie, CMC and Ccmc held on the level of a diode of the trim's
+own finger while OUTSEL is low, the plates on the outputs returned on
+OUTSEL and the input plates on INSEL. Every figure here comes from the
+schematic in the fast range (``signoff sim ... --schematic``), from copies
+of the wake and wake_restart decks that also save CMC, CMR, CZ, GP, A, Y,
+X, FGCM, FGREF, VFG, PHI, OUTSEL, INSEL and FGRST (not committed). The
+circuit before the change gave, at tt, wake_ns 598.6, ready_bad_samples 1
+and a common-mode error of 31.5 mV after READY, with the outputs at
+1.132 V on edge 4.
+
+1. One diode of W 2 L 1 at 32 uA held CMC. After release the bias needs
+   about 100 ns to come up, and 32 uA charges Ccmc (6 pF) too slowly: CMC
+   was 0.41 V when OUTSEL rose at tt, against about 0.88 V for that diode.
+   The wake bench gave wake_ns 2498.6, 20 bad samples and 436 mV after
+   READY. Four diodes in parallel, each at 32 uA, now hold it, and CMC
+   reaches 0.87 V by OUTSEL at tt.
+2. With four diodes (the committed circuit) both rows are missed at every
+   corner run. At tt the outputs sit at 1.72 V on edge 3 and 1.645 V on
+   edge 4, and both decks give a common-mode error near 0.74 V on edge 4.
+   OUTSEL rises on the falling CLKQ edge, which starts a hold phase. From
+   then until edge 4 GP floats on its tracked value, A and B sit on Y, and
+   neither the tracking loop nor the fast common-mode path reaches the
+   outputs. After edge 4 the boost cannot pull the common mode down, because
+   X already sits near 0.38 V with its halves off, so only the slow path
+   acts, and CMC creeps from 0.88 V towards its running level of 1.12 to
+   1.15 V at about 0.09 V per microsecond. At ss_cold CMC reached only
+   0.65 V by edge 4 after the first power-up.
+3. The diode current doubled to 64 uA (all that M9a carries at tt in normal
+   running) held CMC at 1.04 V and left the outputs at 1.60 V on edge 4.
+   At tt: wake_ns 1998.6, 15 bad samples, 250 mV after READY. The level
+   stays 80 mV below the running CMC of the loop bench's operating point,
+   because the output stage's currents are not ratioed with VBN.
+4. The same with righolt_stage2 gated by INSEL, so both switch pairs stay
+   closed until edge 4 and the fast path acts through the load diodes after
+   OUTSEL: the outputs fell to 1.25 V by edge 4 at tt, and the run gave
+   wake_ns 1998.6, 15 bad samples and 233 mV after READY.
+
+The scheme needs a phase with the tracking loop closed between OUTSEL and
+edge 4, which this clock generator does not give on the falling CLKQ edge,
+and a CMC level that balances the output stage, which needs the sinks'
+shares ratioed with M7/M8. Both are open.

@@ -168,6 +168,22 @@ def cm_error_mv(t, outcm, samples, vcm=0.9):
     return float(np.max(np.abs(np.interp(times, t, outcm) - vcm))) * 1e3
 
 
+def nth_rise(t, x, level, start, count):
+    rises = edges(t, x, level, "rise")
+    rises = rises[rises > start]
+    if len(rises) < count:
+        raise ValueError(f"{len(rises)} rising edges after {start} s, {count} needed")
+    return float(rises[count - 1])
+
+
+def cm_edge_mv(t, outcm, samples, edge, period, vcm=0.9):
+    # the held sample whose hold phase ends at this clock edge
+    later = [s for s in samples if edge <= s.time < edge + period / 2]
+    if not later:
+        raise ValueError(f"no held sample within half a clock after {edge} s")
+    return abs(float(np.interp(later[0].time, t, outcm)) - vcm) * 1e3
+
+
 def func_error(samples):
     errors = [abs(s.value - s.level) for s in samples if s.ready and np.isfinite(s.level)]
     if not errors:

@@ -134,11 +134,19 @@ def step(table, args):
 def wake(table, args):
     if args.release is None:
         raise Failure("wake needs --release")
-    t, outcm = columns(table, "time", "outcm")
-    samples = samples_of(table, supply(args))
+    vdd = supply(args)
+    t, outcm, clkq = columns(table, "time", "outcm", "clkq")
+    # a restart bench runs a whole wake-up before the release it is judged on
+    samples = [s for s in samples_of(table, vdd) if s.time > args.release]
+
+    # the input plates return on edge 4, the fourth rising edge of CLKQ after
+    # the release, and the outputs must be centred by then
+    edge3 = measure.nth_rise(t, clkq, vdd / 2, args.release, 3)
+    edge4 = measure.nth_rise(t, clkq, vdd / 2, args.release, 4)
     return [
         ("wake_ns", measure.wake_ns(samples, args.release)),
         ("ready_bad_samples", measure.ready_bad(samples)),
+        ("cm_edge4_mv", measure.cm_edge_mv(t, outcm, samples, edge4, edge4 - edge3, args.vcm)),
         ("cm_error_mv", measure.cm_error_mv(t, outcm, samples, args.vcm)),
     ]
 

@@ -3,6 +3,7 @@ module righolt_seq (
   input  logic pd,
   input  logic fast,
   output logic fgrst,
+  output logic outsel,
   output logic insel,
   output logic ready
 );
@@ -32,8 +33,17 @@ module righolt_seq (
     end
   end
 
-  assign fgrst = ~phase[0];
-  assign insel = phase[1];
+  // outsel follows fgrst's fall by half a clock and drops with it at once
+  logic outsel_late;
+
+  always_ff @(negedge clkq or posedge pd) begin
+    if (pd) outsel_late <= 1'b0;
+    else    outsel_late <= phase[0];
+  end
+
+  assign fgrst  = ~phase[0];
+  assign outsel = outsel_late & phase[0];
+  assign insel  = phase[1];
 
   // the raw pin drops ready at once, ahead of the synchroniser
   assign ready = phase[3] & (fast == fast_stored);

@@ -3,6 +3,7 @@ import pytest
 
 from righolt.measure import (
     Sample,
+    cm_edge_mv,
     cm_error_mv,
     cm_offset_mv,
     edges,
@@ -14,6 +15,7 @@ from righolt.measure import (
     hold_recovery_ns,
     level_bad,
     level_errors_mv,
+    nth_rise,
     offset_mv,
     ready_bad,
     segment_bad,
@@ -306,6 +308,26 @@ def test_cm_error_takes_the_largest_ready_deviation():
         record = samples([0.5] * 4, [0, 1, 1, 1])
         assert cm_error_mv(t, outcm, record) == pytest.approx(7.0)
         assert cm_error_mv(t, outcm, record, vcm=0.91) == pytest.approx(17.0)
+
+
+def test_nth_rise_counts_from_the_start():
+    t = irregular_grid(1000 * NS, points=np.arange(0, 1000, 50) * NS)
+    clkq = pwl(t, [(0, 0)] + [(k * 100 * NS + d * NS, v) for k in range(10) for d, v in
+                              ((0, 0), (0.5, VDD), (50, VDD), (50.5, 0))])
+    assert nth_rise(t, clkq, VDD / 2, 120 * NS, 4) == pytest.approx(500.25 * NS)
+    with pytest.raises(ValueError):
+        nth_rise(t, clkq, VDD / 2, 650 * NS, 4)
+
+
+def test_cm_at_an_edge_takes_the_sample_that_ends_there():
+    t = irregular_grid(800 * NS, points=np.arange(150, 500, 100) * NS)
+    outcm = pwl(t, [(0, 0.9), (150 * NS, 0.95), (250 * NS, 0.87), (350 * NS, 0.905), (450 * NS, 0.9),
+                    (800 * NS, 0.9)])
+    record = samples([0.5] * 4, [0, 0, 1, 1])
+    assert cm_edge_mv(t, outcm, record, 249.7 * NS, 100 * NS) == pytest.approx(30.0)
+    assert cm_edge_mv(t, outcm, record, 149.7 * NS, 100 * NS, vcm=0.93) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        cm_edge_mv(t, outcm, record, 190 * NS, 100 * NS)
 
 
 # function and offset

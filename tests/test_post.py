@@ -42,12 +42,13 @@ def write_run(path, columns):
 
 def clocked(values, levels=None, ready_from=0, cm=None, dense=False):
     # one sample a period: ind changes at the start, phi tracks from 10 to 50 ns,
-    # hold is high from 60 to 90 ns while cap moves to the new value, and the
-    # value is read at 89 ns
+    # hold is high from 60 to 90 ns while cap moves to the new value, the
+    # value is read at 89 ns, and clkq rises just before hold falls
     count = len(values)
     levels = np.zeros(count) if levels is None else levels
     cm = np.zeros(count) if cm is None else cm
     phi, hold, cap, ind, outcm = [(0, 0)], [(0, 0)], [(0, 0)], [(0, levels[0])], [(0, 0.9)]
+    clkq = [(0, 0)]
     for k in range(count):
         start = k * PERIOD
         phi += [(start + 10 * NS, 0), (start + 10 * NS + EDGE, VDD), (start + 50 * NS, VDD),
@@ -57,11 +58,12 @@ def clocked(values, levels=None, ready_from=0, cm=None, dense=False):
         cap += [(start + 60 * NS, cap[-1][1]), (start + 80 * NS, values[k])]
         ind += [(start, ind[-1][1]), (start + EDGE, levels[k])]
         outcm += [(start + 85 * NS, 0.9 + cm[k]), (start + 95 * NS, 0.9 + cm[k])]
+        clkq += [(start + 39.5 * NS, VDD), (start + 40 * NS, 0), (start + 89.5 * NS, 0), (start + 90 * NS, VDD)]
     end = count * PERIOD
     ready = [(0, 0), (ready_from * PERIOD, 0), (ready_from * PERIOD + EDGE, VDD), (end, VDD)]
 
     rng = np.random.default_rng(3)
-    signals = {"cap": cap, "hold": hold, "ready": ready, "ind": ind, "outcm": outcm, "phi": phi}
+    signals = {"cap": cap, "hold": hold, "ready": ready, "ind": ind, "outcm": outcm, "phi": phi, "clkq": clkq}
     breaks = [time for points in signals.values() for time, _ in points]
     step = 0.2 * NS if dense else 5 * NS
     time = np.unique(np.concatenate([breaks, rng.uniform(0, end, int(end / step)), [end]]))
@@ -129,6 +131,42 @@ def test_wake(tmp_path):
     assert result["wake_ns"] == pytest.approx(440.25, abs=1e-3)
     assert result["ready_bad_samples"] == 1
     assert result["cm_error_mv"] == pytest.approx(3.1, abs=1e-3)
+
+
+def test_wake_common_mode_at_edge_4(tmp_path):
+    # clkq rises at 89.75 ns and every 100 ns after, so edge 4 after a release
+    # at 50 ns ends the hold of period 3, and after 150 ns that of period 4
+    values = [0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5]
+    cm = np.array([40, 30, 25, -12, 6.5, -3.1, 2, 0]) * 1e-3
+    write_run(tmp_path / "run.dat", clocked(values, ready_from=3, cm=cm))
+    result = figures(post("wake", "--release", "50e-9", directory=tmp_path))
+    assert result["cm_edge4_mv"] == pytest.approx(12.0, abs=1e-3)
+    assert result["cm_error_mv"] == pytest.approx(12.0, abs=1e-3)
+    result = figures(post("wake", "--release", "150e-9", "--vcm", "0.91", directory=tmp_path))
+    assert result["cm_edge4_mv"] == pytest.approx(3.5, abs=1e-3)
+    assert result["cm_error_mv"] == pytest.approx(22.0, abs=1e-3)
+
+
+def test_wake_judges_only_the_last_release(tmp_path):
+    # a first wake-up whose ready samples lie far off must not count
+    values = [0.3, 0.45, 0.2, 0.1, 0.4985, 0.5004, 0.4999, 0.5, 0.5]
+    cm = np.array([50, 50, 0, 0, 0, 5, 1, 0, 0]) * 1e-3
+    columns = clocked(values, ready_from=5, cm=cm)
+    columns["ready"] = np.where(columns["time"] < 140 * NS, VDD, columns["ready"])
+    write_run(tmp_path / "run.dat", columns)
+    result = figures(post("wake", "--release", "150e-9", directory=tmp_path))
+    assert result["ready_bad_samples"] == 0
+    assert result["cm_error_mv"] == pytest.approx(5.0, abs=1e-3)
+    assert result["wake_ns"] == pytest.approx(440.25, abs=1e-3)
+
+
+def test_wake_needs_clkq_and_edge_4(tmp_path):
+    columns = clocked([0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5], ready_from=3)
+    write_run(tmp_path / "run.dat", columns)
+    assert_fails(post("wake", "--release", "550e-9", directory=tmp_path))
+    del columns["clkq"]
+    write_run(tmp_path / "run.dat", columns)
+    assert_fails(post("wake", "--release", "50e-9", directory=tmp_path))
 
 
 def step_run(values, tau, dip=0.0, tau_hold=2 * NS):

@@ -21,6 +21,14 @@ EXPECTED = [
     ".ends",
 ]
 
+NEGEDGE = [
+    ".subckt seq_negedge CLK RST D Q VDD VSS",
+    "X_1_ RST VSS VSS VDD VDD _0_ sky130_fd_sc_hd__inv_1",
+    "X_2_ CLK D _0_ VSS VSS VDD VDD late sky130_fd_sc_hd__dfrtn_1",
+    "X_3_ D late VSS VSS VDD VDD Q sky130_fd_sc_hd__and2_1",
+    ".ends",
+]
+
 
 def run(netlist, output, cells):
     return subprocess.run(
@@ -45,6 +53,16 @@ def test_small_netlist_against_kit_library(tmp_path):
     result = run(CASES / "seq_small.v", output, KIT_CELLS)
     assert result.returncode == 0, result.stderr
     assert output.read_text().splitlines()[1:] == EXPECTED
+
+
+@pytest.mark.parametrize("cells", [FIXTURES / "seq_cells.spice", KIT_CELLS])
+def test_negative_edge_flop_in_kit_pin_order(tmp_path, cells):
+    if not cells.exists():
+        pytest.skip("sky130A cell SPICE not installed")
+    output = tmp_path / "seq_negedge.spice"
+    result = run(CASES / "seq_negedge.v", output, cells)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text().splitlines()[1:] == NEGEDGE
 
 
 @pytest.mark.parametrize(

@@ -19,7 +19,7 @@ gates and raises READY after power-down.
            | MIM dividers, pseudo-R,  |                  | M1-M4, R to Y,   |
            | reset and plate switches |                  | M5/M6 on Y, drawn|
            +--------------------------+                  +--------+---------+
-               | FGCM, FGREF    ^ VFG  ^ FGRST, INSEL             | A, B, Y
+               | FGCM, FGREF    ^ VFG  ^ FGRST, OUTSEL, INSEL     | A, B, Y
            +---v-----------+    |      |                 +--------v---------+
            | righolt_cmfb  |---CMC------------------------> righolt_stage2  |--> OUTP, OUTN
            +---------------+    |      |                 | switches, M7-M10,|
