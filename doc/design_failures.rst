@@ -413,6 +413,25 @@ and a common-mode error of 31.5 mV after READY, with the outputs at
    OUTSEL: the outputs fell to 1.25 V by edge 4 at tt, and the run gave
    wake_ns 1998.6, 15 bad samples and 233 mV after READY.
 
+Figures of the committed circuit (attempt 2), first power-up and the
+second release after 40 clocks of power-down:
+
+=======  =====================  =====================  =====================
+Corner   wake_ns                ready_bad_samples      cm_edge4 / cm_error
+=======  =====================  =====================  =====================
+tt       2698.6 / 2598.6        22 / 21                742 / 359, 731 / 340
+ss_cold  2798.7 / 2598.7        22 / 20                719 / 219, 689 / 164
+ss_hot   2898.7 / 2898.7        23 / 23                660 / 293, 657 / 273
+ff_cold  698.5 / 798.5          1 / 2                  816 / 269, 793 / 261
+ff_hot   798.5 / 798.5          3 / 3                  828 / 513, 828 / 513
+=======  =====================  =====================  =====================
+
+Each cell gives the wake deck first and the wake_restart deck second, the
+common-mode errors in mV. At ff the held differential settles in time, but
+the common mode is still 0.26 to 0.51 V off after READY. The function bench
+at tt (fast range) went from 6.2 to 25.2 mV against 20 mV, because it
+releases only two clocks before its first level.
+
 The scheme needs a phase with the tracking loop closed between OUTSEL and
 edge 4, which this clock generator does not give on the falling CLKQ edge,
 and a CMC level that balances the output stage, which needs the sinks'
