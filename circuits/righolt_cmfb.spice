@@ -1,5 +1,5 @@
 * righolt_cmfb
-.subckt righolt_cmfb FGCM FGREF VBN FAST INSEL OUTP OUTN A B CMC VDD VSS
+.subckt righolt_cmfb FGCM FGREF VBN FAST OUTSEL OUTP OUTN A B CMC VDD VSS
 
 * fast path into the first stage
 
@@ -40,8 +40,8 @@ Xr2 RP RP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 Xr3 X0 RP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xr4 X0 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 Xrx0 X X0 VSS sky130_fd_pr__res_high_po w=0.35 l=300
-Xxr X INSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xxz XZ INSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xxr X OUTSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xxz XZ OUTSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wiring
 Cw_sf SF VSS 10f
@@ -65,17 +65,13 @@ Xpo CMC DC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 Xrz CMC CZ VSS sky130_fd_pr__res_high_po w=0.35 l=16
 Xccmc CZ VSS sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
-* while the plates sit at VCM both outputs are tied to CMC, so the sinks
-* run as diodes against M7/M8 and Ccmc stores the gate voltage that
-* balances them
-Xinp INSELB INSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xinn INSELB INSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xhpn OUTP INSELB CMC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhpp OUTP INSEL CMC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xhnn OUTN INSELB CMC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xhnp OUTN INSEL CMC VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xzn CMC INSELB CZ VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xzp CMC INSEL CZ VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* while OUTSEL is low CMC and Ccmc sit on VBN, the level of a trim finger
+* at its nominal current, which is the output stage's balance
+Xinp OUTSELB OUTSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xinn OUTSELB OUTSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xhn CMC OUTSELB VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xzn CMC OUTSELB CZ VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xzp CMC OUTSEL CZ VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wiring
 Cw_cmc CMC VSS 10f
