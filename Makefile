@@ -15,7 +15,7 @@ FAST_AT := $(if $(filter fast,$(MODE)),1,$(if $(filter slow,$(MODE)),0,$(error M
 
 .PHONY: sim test unit rtl layout layout-png setup clean crossings
 
-sim: setup rtl
+sim: setup rtl layout
 	@test -n "$(CORNERS)" || { echo "no corner named $(CORNER)"; exit 1; }
 	@for corner in $(CORNERS); do \
 	    signoff sim signoff/righolt.toml $(BENCH) --corner $$corner $(RANGE) || exit 1; \
