@@ -29,16 +29,17 @@ Xgd XD XD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 Xgo X XD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrx X XZ VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcx XZ VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-Xha A X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xhb B X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xha A X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16
+Xhb B X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16
 
-* X0: one sink finger's current into a quarter of a half, so each half
+* X0: four sink fingers' current into a copy of one half, so each half
 * carries four sink fingers' current at balance, which the output stage's
-* sinks copy; X and Cx also start each release from X0
-Xr1 RP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xr2 RP RP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xr3 X0 RP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xr4 X0 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* sinks copy; X and Cx also start each release from X0, and the full 32 uA
+* charges Cx within the reset
+Xr1 RP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=4 ad=6.96 as=6.96 pd=52.64 ps=52.64
+Xr2 RP RP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+Xr3 X0 RP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+Xr4 X0 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16
 Xrx0 X X0 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 Xxr X OUTSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xxz XZ OUTSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
