@@ -24,7 +24,7 @@ sim: setup rtl layout
 # each block's shortest bench at the crossings of the specification's ranges,
 # from a scratch configuration; make -j2 crossings runs two at once
 CROSSINGS := $(shell python3 scripts/crossings.py --names)
-CROSSING_BENCHES := loop.fast loop.slow func.fast func.slow pd.fast
+CROSSING_BENCHES := stack.fast stack.slow switch.fast loop.fast loop.slow func.fast func.slow pd.fast
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).txt))
 
 # a missed row is a result here: every run is kept with its exit status,
@@ -41,12 +41,12 @@ build/crossings.toml: scripts/crossings.py
 	mkdir -p build
 	python3 scripts/crossings.py $@
 
-# pd takes no range parameter
+# pd and switch take no range parameter
 build/crossings/%.txt: build/crossings.toml build/rtl/righolt_seq.spice signoff/righolt.toml \
         $(wildcard circuits/*.spice benches/*.sp benches/*.spice righolt/*.py) | setup
 	@mkdir -p build/crossings
 	signoff sim build/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) -j 1 \
-	    $(if $(filter pd,$(word 2,$(subst ., ,$*))),,--at fast=$(if $(filter fast,$(word 3,$(subst ., ,$*))),1,0)) \
+	    $(if $(filter pd switch,$(word 2,$(subst ., ,$*))),,--at fast=$(if $(filter fast,$(word 3,$(subst ., ,$*))),1,0)) \
 	    --out build/crossings/$* > $@.part; echo "exit status $$?" >> $@.part
 	mv $@.part $@
 
