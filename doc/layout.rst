@@ -16,23 +16,25 @@ is one line.
 Floorplan
 ---------
 
-The cell is 47.5 um wide and 215.6 um tall (10,247 um²). Five arrays are
+The cell is 68.6 um wide and 183.3 um tall (12,585 um²). Five arrays are
 stacked from bottom to top, each in its own guard ring.
 
 =====  ====================  ==================  =========================
 Array  Devices               Ring                Rows
 =====  ====================  ==================  =========================
-tail   T1P, T1N, T2P, T2N    p+ tap on VSS       2 rows of 8 fingers
-degen  Rs1, Rs2              p+ tap on VSS       one row
-input  M1, M2, M3, M4        p+ tap on VSS       4 rows of 8 fingers
-load   Ra, Rb                p+ tap on VSS       one row
-diode  M5, M6                n+ tap on VDD       4 rows of 12 fingers
+tail   T1P, T1N, T2P, T2N    p+ tap on VSS       4 rows of 16 fingers
+degen  Rs1, Rs2              p+ tap on VSS       one row of 4 segments
+input  M1, M2, M3, M4        p+ tap on VSS       2 rows of 16 fingers
+load   Ra, Rb                p+ tap on VSS       one row of 4 segments
+diode  M5, M6                n+ tap on VDD       2 rows of 32 fingers
 =====  ====================  ==================  =========================
 
-The pfet array sits in an n-well 1.5 um above the load ring. A tap
-strip on the ring's net is placed between adjacent transistor rows. Each row
-has its gate contacts on the side of its gate tracks, at the bottom of even
-rows and at the top of odd ones.
+The row counts are chosen so that the tail rows (57.2 um) and the diode rows
+(57.1 um) are about equally long, because the longest row sets the width of
+every ring. The input rows are 39.2 um long. The pfet array sits in an
+n-well 1.5 um above the load ring. A tap strip on the ring's net is placed
+between adjacent transistor rows. Each row has its gate contacts on the side
+of its gate tracks, at the bottom of even rows and at the top of odd ones.
 
 Every net of a row runs on its own horizontal metal2 track across the array.
 Nets that leave an array go down or up a metal3 column outside the rings,
@@ -40,30 +42,31 @@ with the P side's nets on the left and the N side's nets on the right. Y
 and VBN have a column on each side. The sources of the tails and of the
 pfets reach their ring through metal2 and via1. Signal ports are labelled on
 metal3 at the lower end of their column, VSS on the metal1 of the bottom ring
-and VDD on the metal1 of the top ring.
+and VDD on the metal1 of the top ring. The middle nodes of the resistors
+(RS1, RS2, RA and RB) stay inside their array and have no port.
 
 Devices
 -------
 
 Every transistor is split into fingers of one diffusion each, and netgen
-combines the parallel fingers before the sizes are compared.
+combines the parallel fingers before the sizes are compared. Every resistor
+is two equal segments in series, and each segment is its own device in the
+schematic (Xrs1a and Xrs1b through RS1, for example).
 
-=============  ===========  ====  =======  ===============
-Device         Type         L     W        Fingers
-=============  ===========  ====  =======  ===============
-M1 to M4       nfet_01v8    2     48       8 of 6
-tails          nfet_01v8    2     48       4 of 12
-M5, M6         pfet_01v8    1.4   360      24 of 15
-Rs1, Rs2       res_high_po  4.5   1.41     1
-Ra, Rb         res_high_po  36    0.35     1
-=============  ===========  ====  =======  ===============
+=============  ===========  ====  =======  =====================
+Device         Type         L     W        Fingers or segments
+=============  ===========  ====  =======  =====================
+M1 to M4       nfet_01v8    1     96       8 of 12
+tails          nfet_01v8    2     192      16 of 12
+M5, M6         pfet_01v8    0.5   480      32 of 15
+Rs1, Rs2       res_high_po  4.5   1.41     2 in series
+Ra, Rb         res_high_po  17.5  0.35     2 in series
+=============  ===========  ====  =======  =====================
 
-Each resistor is drawn as one device. The kit's model gives every
-res_high_po instance its own head resistance, so series segments of the same
-total length simulate higher than the schematic's single device: Rs drawn as
-two halves gives 1592 ohm against 1314 ohm, and Ra drawn as four quarters
-39.7 kohm against 36.8 kohm (tt). Netgen accepts either form, because it adds
-the lengths of series segments.
+The kit's model gives every res_high_po instance its own head resistance, so
+a resistor drawn as two segments simulates higher than one device of the
+total length. The schematic is sized with both heads counted, so the drawn
+segments and the simulated ones are the same devices.
 
 Matching
 --------
@@ -73,39 +76,49 @@ array's vertical axis, and the devices of each neighbouring pair trade
 places from one row to the next. The script checks that every device's
 centroid lies at the array's centre and stops otherwise. Each row ends in one
 dummy finger on each side, with gate, drain and source shorted to the ring.
+The table gives the left half of each row, and the right half is its mirror
+image.
 
-=====  =============================  =============================
-Array  Even rows (dummies not shown)  Odd rows
-=====  =============================  =============================
-tail   T1P T1N T2P T2N T2N T2P T1N    T1N T1P T2N T2P T2P T2N T1P
-       T1P                            T1N
-input  M1 M2 M3 M4 M4 M3 M2 M1        M2 M1 M4 M3 M3 M4 M1 M2
-diode  M5 M6 M6 M5 M5 M6 M6 M5 M5     M6 M5 M5 M6 M6 M5 M5 M6 M6
-       M6 M6 M5                       M5 M5 M6
-=====  =============================  =============================
+=====  ===============================  ===============================
+Array  Even rows, left half             Odd rows, left half
+=====  ===============================  ===============================
+tail   T1P T1N T2P T2N T2N T2P T1N T1P  T1N T1P T2N T2P T2P T2N T1P T1N
+input  M1 M2 M3 M4 M4 M3 M2 M1         M2 M1 M4 M3 M3 M4 M1 M2
+diode  M5 M6 M6 M5, four times          M6 M5 M5 M6, four times
+=====  ===============================  ===============================
 
-Each resistor pair is placed side by side between two dummies of the same
-width, whose ends are tied to the ring (dummy, Rs1, Rs2, dummy, and likewise
-for Ra and Rb). With one device per resistor the pairs cannot share a
-centroid, so a linear gradient along the row enters Rs1 against Rs2 and Ra
-against Rb. A common-centroid resistor pair needs the schematic to carry the
-halves as separate series devices.
+The resistor pairs are interleaved A B B A in their own rows, which read
+dummy, Rs1a, Rs2a, Rs2b, Rs1b, dummy in the degeneration row and dummy, Ra1,
+Rb1, Rb2, Ra2, dummy in the load row. Both segments of each resistor are
+equally far from the row's centre, so a linear gradient along the row shifts
+the two resistors of a pair equally. The dummies have the width and length of
+the segments, and their ends are tied to the ring. The two segments of each
+resistor are joined by a metal2 jumper on its own track above the row (RS1,
+RS2, RA and RB), and all outer ends leave on the net tracks below the row.
 
 Verification
 ------------
 
-The drawn stage has no bleed sources. An earlier version with M11 and M12
-beside M5/M6 passed DRC and LVS and was dropped with them (see the
-architecture changes). The figures of the present cell come from the
-sign-off run of ``signoff/righolt_core.toml`` in CI, whose DRC, LVS, fault
-and phase-margin results are listed in the README. ``signoff extract
-signoff/righolt_core.toml righolt_stage1`` matched the schematic while the
-bleed array was being removed.
+``signoff run signoff/righolt_core.toml -j 2`` on this drawing found no
+violation in the KLayout or the Magic DRC, and netgen matched the extracted
+netlist to ``circuits/righolt_stage1.spice`` (24 devices and 14 nets once
+parallel fingers and series segments are combined). ``signoff extract
+signoff/righolt_core.toml righolt_stage1`` repeats the match alone in a few
+seconds.
+
+The phase-margin row of that run gave no value. The loop bench found no
+0 dB crossing of the slow common-mode path (the cm_slow figures) in the
+tracking states at any corner, and the schematic of the same circuit gives
+the same at tt and ff_cold. The tracking-loop margins that it printed lie
+between 65.1 deg (ff_hot, slow range) and 104.8 deg (ss_hot, fast range),
+all extracted.
 
 The planted layout fault (``tests/faults/stage1_open_drain.patch``) removes
-the via between the drain stripe of one M2 finger and the B track, which
-leaves a ninth nfet_01v8 with a floating drain in the layout, and LVS must
-fail.
+the via between the drain stripe of the first M2 finger and the B track,
+which leaves a ninth nfet_01v8 with a floating drain in the layout. The
+faults check of the same run passed, and the patch applied to a copy of the
+project, followed by ``make layout`` and ``signoff extract``, gave a
+mismatch (9 nfet_01v8 in the layout against 8 in the schematic).
 
 Not run
 -------

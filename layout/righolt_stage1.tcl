@@ -2,26 +2,26 @@
 
 # transistor sizes: finger width, length, fingers (um)
 set mos_sizes {
-    m1  6   2    8
-    m2  6   2    8
-    m3  6   2    8
-    m4  6   2    8
-    t1p 12  2    4
-    t1n 12  2    4
-    t2p 12  2    4
-    t2n 12  2    4
-    m5  15  1.4  24
-    m6  15  1.4  24
+    m1  12  1    8
+    m2  12  1    8
+    m3  12  1    8
+    m4  12  1    8
+    t1p 12  2    16
+    t1n 12  2    16
+    t2p 12  2    16
+    t2n 12  2    16
+    m5  15  0.5  32
+    m6  15  0.5  32
 }
 
-# resistor sizes: width, segment length, series segments (um); each
-# segment adds its own head resistance in the kit's model, so the schematic's
-# single devices stay single (two halves of Rs simulate 21% high)
+# resistor sizes: width, segment length, series segments (um); the kit's
+# model adds a head resistance to every segment, so each segment here must be
+# a device of its own in the schematic, and two per resistor give A B B A
 set res_sizes {
-    rs1 1.41  4.5   1
-    rs2 1.41  4.5   1
-    ra  0.35  36    1
-    rb  0.35  36    1
+    rs1 1.41  4.5   2
+    rs2 1.41  4.5   2
+    ra  0.35  17.5  2
+    rb  0.35  17.5  2
 }
 
 # connections: drain gate source, or the two ends of a resistor
@@ -44,13 +44,14 @@ set res_nets {
     rb  {B Y}
 }
 
-# arrays from bottom to top: kind, devices, rows
+# arrays from bottom to top: kind, devices, rows; the tail and diode rows are
+# both near 57 um long, which sets the width of every ring
 set arrays {
-    tail   nfet {t1p t1n t2p t2n} 2
+    tail   nfet {t1p t1n t2p t2n} 4
     degen  res  {rs1 rs2}         1
-    input  nfet {m1 m2 m3 m4}     4
+    input  nfet {m1 m2 m3 m4}     2
     load   res  {ra rb}           1
-    diode  pfet {m5 m6}           4
+    diode  pfet {m5 m6}           2
 }
 
 # metal3 columns outside the rings, outermost first; nets in one column must
