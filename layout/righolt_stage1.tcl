@@ -44,8 +44,8 @@ set res_nets {
     rb  {B Y}
 }
 
-# arrays from bottom to top: kind, devices, rows; the tail and diode rows are
-# both near 57 um long, which sets the width of every ring
+# arrays from bottom to top: kind, devices, rows; the tail rows are the
+# longest (54.7 um) and set the width of every ring
 set arrays {
     tail   nfet {t1p t1n t2p t2n} 4
     degen  res  {rs1 rs2}         1
@@ -60,6 +60,9 @@ set left_columns  {FG2P {FG1P VBN} S2P {S1P Y} A}
 set right_columns {FG2N {FG1N VBN} S2N {S1N Y} B}
 set ports {FG1P FG1N FG2P FG2N VBN A B Y VDD VSS}
 
+# two fingers share each drain stripe, so the drains carry the junction
+# area that the schematic's ad and pd give (half of one stripe per finger)
+set unit_fingers 2
 set unit_gap 0.6
 set res_gap 1.0
 set ring_width 0.5
@@ -145,7 +148,7 @@ proc draw_units {} {
             foreach side {top bottom} {
                 draw_unit [mos_cell $kind $device $side] sky130_fd_pr__${kind}_01v8 \
                     [list w [dict get $::mos $device w] l [dict get $::mos $device l] \
-                        nf 1 guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]
+                        nf $::unit_fingers guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]
             }
         }
     }
@@ -259,9 +262,14 @@ proc interleave_pattern {first second segments} {
     return $row
 }
 
-proc mos_pitch {device} {
+# diffusion of one unit: fingers and the stripes between and beside them
+proc unit_width {device} {
     set l [dict get $::mos $device l]
-    return [expr {$l + 0.58 + $::unit_gap}]
+    return [expr {$::unit_fingers * $l + ($::unit_fingers + 1) * 0.29}]
+}
+
+proc mos_pitch {device} {
+    return [expr {[unit_width $device] + $::unit_gap}]
 }
 
 proc row_width {row kind} {
@@ -373,8 +381,7 @@ proc draw_mos_array {kind devices rows y0} {
             set dummy [expr {$k == 0 || $k == $last}]
             place [mos_cell $kind $device [expr {$below ? "bottom" : "top"}]] $cx $yc
 
-            set stripe [expr {$l / 2.0 + 0.145}]
-            set diffusion_edge [expr {$l / 2.0 + 0.29}]
+            set diffusion_edge [expr {[unit_width $device] / 2.0}]
             if {$dummy} {
                 set hh [expr {$w / 2.0 + 0.44}]
                 set outer [expr {$k == 0 ? -$::inner_half : $::inner_half}]
@@ -382,9 +389,26 @@ proc draw_mos_array {kind devices rows y0} {
                 hwire m1 $cx $outer $yc 0.6
             } else {
                 lassign [dict get $::mos_nets $device] drain gate source
-                via1_at [expr {$cx - $stripe}] [dict get $track_y $drain]
-                via1_at [expr {$cx + $stripe}] [dict get $track_y $source]
+                # stripes alternate source, drain, source from the left
+                for {set i 0} {$i <= $::unit_fingers} {incr i} {
+                    set sx [expr {$cx + ($i - $::unit_fingers / 2.0) * ($l + 0.29)}]
+                    if {$i % 2} {
+                        via1_at $sx [dict get $track_y $drain]
+                    } else {
+                        via1_at $sx [dict get $track_y $source]
+                    }
+                }
                 set bar [expr {$below ? $yc - $w / 2.0 - 0.25 : $yc + $w / 2.0 + 0.25}]
+
+                # the generator leaves one gate pad per finger; join them on metal1,
+                # over the height of both kinds' pads (nfet 0.16 to 0.39 um past the
+                # diffusion, pfet 0.205 to 0.435) so that no notch is left
+                if {$::unit_fingers > 1} {
+                    set reach [expr {($::unit_fingers - 1) / 2.0 * ($l + 0.29)}]
+                    set sign [expr {$below ? -1 : 1}]
+                    rect m1 [expr {$cx - $reach}] [expr {$yc + $sign * ($w / 2.0 + 0.16)}] \
+                        [expr {$cx + $reach}] [expr {$yc + $sign * ($w / 2.0 + 0.435)}]
+                }
                 set ty [dict get $gate_y $gate]
                 vwire m1 $cx $bar [expr {$ty + ($below ? -0.13 : 0.13)}] 0.26
                 via1_at $cx $ty
@@ -558,7 +582,9 @@ proc array_width {kind devices rows} {
 }
 
 proc draw_stage1 {} {
-    foreach {device w l units} $::mos_sizes {
+    foreach {device w l fingers} $::mos_sizes {
+        if {$fingers % $::unit_fingers} {error "$device has $fingers fingers, not whole units of $::unit_fingers"}
+        set units [expr {$fingers / $::unit_fingers}]
         dict set ::mos $device [dict create w $w l $l units $units]
     }
     foreach {device w l segments} $::res_sizes {
