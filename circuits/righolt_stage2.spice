@@ -78,15 +78,6 @@ Xccp CP OUTP sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 Xrcn GN CN VSS sky130_fd_pr__res_high_po w=1.41 l=4
 Xccn CN OUTN sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 
-* a second Miller pair joins in the slow range, where gm7 is a quarter and
-* GP's 1.5 pF put the second pole near 10 MHz; it halves fu there
-Xfbp FASTB FAST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfbn FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-Xscp CP FASTB CSP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xccsp CSP OUTP sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-Xscn CN FASTB CSN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xccsn CSN OUTN sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-
 * estimated wiring
 Cw_gp GP VSS 5f
 Cw_gn GN VSS 5f
@@ -94,8 +85,6 @@ Cw_outp OUTP VSS 20f
 Cw_outn OUTN VSS 20f
 Cw_cp CP VSS 20f
 Cw_cn CN VSS 20f
-Cw_csp CSP VSS 10f
-Cw_csn CSN VSS 10f
 Cw_g9p G9P VSS 5f
 Cw_g10n G10N VSS 5f
 .ends righolt_stage2
