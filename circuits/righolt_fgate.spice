@@ -19,19 +19,22 @@ Xsoc PLOP VCM OUTSELB OUTSEL VDD VSS righolt_fgate_tg
 Xson PLON OUTN OUTSEL OUTSELB VDD VSS righolt_fgate_tg
 Xsnn PLON VCM OUTSELB OUTSEL VDD VSS righolt_fgate_tg
 
-* pair dividers, k = 0.24 / (0.24 + 0.28 + gate) near 0.27 with the W 48
-* input devices
+* pair dividers, k = 0.24 / (0.24 + 0.28 + gate) near 0.27 with the W 96 L 1
+* input devices in the fast range, near 0.3 in the slow one, where the gate is
+* in weak inversion
 Xc1p PLIP FG1P sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 Xf1p FG1P VSS sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
 Xc1n PLIN FG1N sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 Xf1n FG1N VSS sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
 * feedback gates cross over: FG2P from OUTN, FG2N from OUTP; their fixed
-* plates are about 21 fF larger, which lowers k on this side by 2.3% and
-* returns the closed-loop gain lost to the finite loop gain at tt
+* plates are about 10 fF larger, which lowers k on this side by about 1.1%,
+* the gain that the finite loop gain leaves at tt between the two ranges
+* (the function bench gave +1.75% in the fast range and +1.1% in the slow
+* one with 21 fF)
 Xc2p PLON FG2P sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-Xf2p FG2P VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+Xf2p FG2P VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 Xc2n PLOP FG2N sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-Xf2n FG2N VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+Xf2n FG2N VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * common-mode sense and its dummy on VCM; the fast path's W 100 gates add
 * about 0.6 pF to each node, so 2 x 128 fF over 180 fF fixed gives k near
