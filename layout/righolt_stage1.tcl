@@ -1,30 +1,43 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/righolt_stage1.tcl
 
-# transistor sizes: finger width, length, fingers (um)
+# transistor sizes: finger width, length, fingers (um), fingers to a unit;
+# two fingers share each drain stripe, so the drains carry the schematic's ad
+# and pd. The kit's generator puts the gate contacts of fingers under 0.26 um
+# on alternate sides, so the switches are drawn one finger to a unit.
 set mos_sizes {
-    m1  12  1    8
-    m2  12  1    8
-    m3  12  1    8
-    m4  12  1    8
-    t1p 12  2    16
-    t1n 12  2    16
-    t2p 12  2    16
-    t2n 12  2    16
-    m5  15  0.5  32
-    m6  15  0.5  32
+    m1  12  1    8   2
+    m2  12  1    8   2
+    m3  12  1    8   2
+    m4  12  1    8   2
+    t1p 12  2    16  2
+    t1n 12  2    16  2
+    t2p 12  2    16  2
+    t2n 12  2    16  2
+    ss1 5   0.15 4   1
+    ss2 5   0.15 4   1
+    m5  15  0.5  32  2
+    m6  15  0.5  32  2
 }
 
-# resistor sizes: width, segment length, series segments (um); the kit's
-# model adds a head resistance to every segment, so each segment here must be
-# a device of its own in the schematic, and two per resistor give A B B A
+# resistor segments: width, length (um); the kit's model adds a head
+# resistance to every segment, so each segment is a device of its own in the
+# schematic too
 set res_sizes {
-    rs1 1.41  4.5   2
-    rs2 1.41  4.5   2
-    ra  0.35  17.5  2
-    rb  0.35  17.5  2
+    rs1a 1.41  4.5
+    rs1c 1.41  8.5
+    rs1d 1.41  8.5
+    rs1b 1.41  4.5
+    rs2a 1.41  4.5
+    rs2c 1.41  8.5
+    rs2d 1.41  8.5
+    rs2b 1.41  4.5
+    ra1  0.35  17.5
+    ra2  0.35  17.5
+    rb1  0.35  17.5
+    rb2  0.35  17.5
 }
 
-# connections: drain gate source, or the two ends of a resistor
+# connections: drain gate source, or the two ends of a resistor segment
 set mos_nets {
     m1  {A FG1P S1P}
     m2  {B FG1N S1N}
@@ -34,35 +47,44 @@ set mos_nets {
     t1n {S1N VBN VSS}
     t2p {S2P VBN VSS}
     t2n {S2N VBN VSS}
+    ss1 {RS1A FAST RS1B}
+    ss2 {RS2A FAST RS2B}
     m5  {A Y VDD}
     m6  {B Y VDD}
 }
 set res_nets {
-    rs1 {S1P S1N}
-    rs2 {S2P S2N}
-    ra  {A Y}
-    rb  {B Y}
+    rs1a {S1P RS1A}
+    rs1c {RS1A RS1}
+    rs1d {RS1 RS1B}
+    rs1b {RS1B S1N}
+    rs2a {S2P RS2A}
+    rs2c {RS2A RS2}
+    rs2d {RS2 RS2B}
+    rs2b {RS2B S2N}
+    ra1  {A RA}
+    ra2  {RA Y}
+    rb1  {B RB}
+    rb2  {RB Y}
 }
 
-# arrays from bottom to top: kind, devices, rows; the tail rows are the
-# longest (54.7 um) and set the width of every ring
+# arrays from bottom to top: kind, devices, rows; a resistor array lists its
+# row in order, and the tail rows are the longest (54.7 um) and set the width
+# of every ring
 set arrays {
-    tail   nfet {t1p t1n t2p t2n} 4
-    degen  res  {rs1 rs2}         1
-    input  nfet {m1 m2 m3 m4}     2
-    load   res  {ra rb}           1
-    diode  pfet {m5 m6}           2
+    tail   nfet {t1p t1n t2p t2n}                         4
+    degen  res  {rs1a rs2a rs2c rs1c rs1d rs2d rs2b rs1b} 1
+    switch nfet {ss1 ss2}                                 1
+    input  nfet {m1 m2 m3 m4}                             2
+    load   res  {ra1 rb1 rb2 ra2}                         1
+    diode  pfet {m5 m6}                                   2
 }
 
 # metal3 columns outside the rings, outermost first; nets in one column must
 # not overlap in height, and Y and VBN run on both sides
-set left_columns  {FG2P {FG1P VBN} S2P {S1P Y} A}
-set right_columns {FG2N {FG1N VBN} S2N {S1N Y} B}
-set ports {FG1P FG1N FG2P FG2N VBN A B Y VDD VSS}
+set left_columns  {{FG2P RS2A} {FG1P VBN RS1A} S2P {S1P Y} {A FAST}}
+set right_columns {{FG2N RS2B} {FG1N VBN RS1B} S2N {S1N Y} B}
+set ports {FG1P FG1N FG2P FG2N VBN FAST A B Y VDD VSS}
 
-# two fingers share each drain stripe, so the drains carry the junction
-# area that the schematic's ad and pd give (half of one stripe per finger)
-set unit_fingers 2
 set unit_gap 0.6
 set res_gap 1.0
 set ring_width 0.5
@@ -106,7 +128,7 @@ proc unit_name {prefix w l} {
 proc mos_cell {kind device side} {
     set w [dict get $::mos $device w]
     set l [dict get $::mos $device l]
-    return [unit_name ${kind}_$side $w $l]
+    return [unit_name ${kind}_$side $w $l]_nf[dict get $::mos $device nf]
 }
 
 proc res_cell {device} {
@@ -148,7 +170,7 @@ proc draw_units {} {
             foreach side {top bottom} {
                 draw_unit [mos_cell $kind $device $side] sky130_fd_pr__${kind}_01v8 \
                     [list w [dict get $::mos $device w] l [dict get $::mos $device l] \
-                        nf $::unit_fingers guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]
+                        nf [dict get $::mos $device nf] guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]]
             }
         }
     }
@@ -253,19 +275,26 @@ proc centroid_pattern {devices counts rows} {
     return $pattern
 }
 
-proc interleave_pattern {first second segments} {
-    set cycle [list $first $second $second $first]
-    set row {}
-    for {set i 0} {$i < 2 * $segments} {incr i} {
-        lappend row [lindex $cycle [expr {$i % 4}]]
+# every resistor's segments of one length lie symmetric about the row's
+# centre; segments rs1a to rs1d make up resistor rs1
+proc check_res_row {row} {
+    set last [expr {[llength $row] - 1}]
+    set sums {}
+    for {set k 0} {$k <= $last} {incr k} {
+        set device [lindex $row $k]
+        set key [string range $device 0 end-1],[dict get $::res $device l]
+        dict incr sums $key [expr {2 * $k - $last}]
     }
-    return $row
+    dict for {key sum} $sums {
+        if {$sum != 0} {error "segments $key are off centre in $row"}
+    }
 }
 
 # diffusion of one unit: fingers and the stripes between and beside them
 proc unit_width {device} {
     set l [dict get $::mos $device l]
-    return [expr {$::unit_fingers * $l + ($::unit_fingers + 1) * 0.29}]
+    set nf [dict get $::mos $device nf]
+    return [expr {$nf * $l + ($nf + 1) * 0.29}]
 }
 
 proc mos_pitch {device} {
@@ -390,8 +419,9 @@ proc draw_mos_array {kind devices rows y0} {
             } else {
                 lassign [dict get $::mos_nets $device] drain gate source
                 # stripes alternate source, drain, source from the left
-                for {set i 0} {$i <= $::unit_fingers} {incr i} {
-                    set sx [expr {$cx + ($i - $::unit_fingers / 2.0) * ($l + 0.29)}]
+                set nf [dict get $::mos $device nf]
+                for {set i 0} {$i <= $nf} {incr i} {
+                    set sx [expr {$cx + ($i - $nf / 2.0) * ($l + 0.29)}]
                     if {$i % 2} {
                         via1_at $sx [dict get $track_y $drain]
                     } else {
@@ -403,8 +433,8 @@ proc draw_mos_array {kind devices rows y0} {
                 # the generator leaves one gate pad per finger; join them on metal1,
                 # over the height of both kinds' pads (nfet 0.16 to 0.39 um past the
                 # diffusion, pfet 0.205 to 0.435) so that no notch is left
-                if {$::unit_fingers > 1} {
-                    set reach [expr {($::unit_fingers - 1) / 2.0 * ($l + 0.29)}]
+                if {$nf > 1} {
+                    set reach [expr {($nf - 1) / 2.0 * ($l + 0.29)}]
                     set sign [expr {$below ? -1 : 1}]
                     rect m1 [expr {$cx - $reach}] [expr {$yc + $sign * ($w / 2.0 + 0.16)}] \
                         [expr {$cx + $reach}] [expr {$yc + $sign * ($w / 2.0 + 0.435)}]
@@ -436,52 +466,55 @@ proc draw_mos_array {kind devices rows y0} {
     return [expr {$y - $::row_gap + $::ring_margin + $::ring_width}]
 }
 
-# resistor array: interleaved segments in series through metal2 jumpers above and below
-proc draw_res_array {devices y0} {
-    lassign $devices first second
-    set segments [dict get $::res $first segments]
-    if {[dict get $::res $second segments] != $segments} {error "$first and $second need equal segment counts"}
-    set row [interleave_pattern $first $second $segments]
-    set full [concat [list dummy] $row [list dummy]]
-    set width_of [dict create dummy [dict get $::res [lindex $row 0] w]]
-    set length [dict get $::res $first l]
-    foreach device $devices {
-        dict set width_of $device [dict get $::res $device w]
-        if {[dict get $::res $device l] != $length} {error "$first and $second need equal segment lengths"}
-    }
-    set dummy_device [lindex $row 0]
-
-    set x [expr {-[row_width [lreplace [lreplace $full 0 0 $dummy_device] end end $dummy_device] res] / 2.0}]
+# resistor array: segments in a row, joined above and below on metal2, by
+# jumpers for nets that stay in the row and by net tracks for the others; each
+# dummy copies the segment next to it
+proc draw_res_array {row y0} {
+    check_res_row $row
+    set full [concat [lindex $row 0] $row [lindex $row end]]
+    set last [expr {[llength $full] - 1}]
+    set x [expr {-[row_width $full res] / 2.0}]
     set centers {}
+    set longest 0
     foreach device $full {
-        set pitch [expr {[dict get $width_of $device] + $::res_gap}]
+        set pitch [expr {[dict get $::res $device w] + $::res_gap}]
         lappend centers [expr {$x + $pitch / 2.0}]
         set x [expr {$x + $pitch}]
+        set longest [expr {max($longest, [dict get $::res $device l])}]
     }
 
-    # series chain and channel items: net tracks and jumpers
+    # ends alternate along each series chain, the first end of a chain below
+    set side_of {}
+    foreach device $row {
+        lassign [dict get $::res_nets $device] start finish
+        if {![dict exists $side_of $start] && ![dict exists $side_of $finish]} {
+            dict set side_of $start bottom
+        }
+        if {[dict exists $side_of $start]} {
+            set other [expr {[dict get $side_of $start] eq "bottom" ? "top" : "bottom"}]
+            if {[dict exists $side_of $finish] && [dict get $side_of $finish] ne $other} {
+                error "$device has both ends on one side"
+            }
+            dict set side_of $finish $other
+        } else {
+            dict set side_of $start [expr {[dict get $side_of $finish] eq "bottom" ? "top" : "bottom"}]
+        }
+    }
+
+    # channel items: net tracks for nets with a column, jumpers for the rest
     set items {top {} bottom {}}
     set ends {}
-    foreach device $devices {
-        lassign [dict get $::res_nets $device] start finish
+    dict for {net side} $side_of {
         set positions {}
-        for {set k 0} {$k < [llength $full]} {incr k} {
-            if {[lindex $full $k] eq $device} {lappend positions $k}
+        for {set k 1} {$k < $last} {incr k} {
+            if {$net in [dict get $::res_nets [lindex $full $k]]} {lappend positions $k}
         }
-        dict lappend ends [lindex $positions 0],bottom $start
-        for {set i 0} {$i < $segments - 1} {incr i} {
-            set side [expr {$i % 2 ? "bottom" : "top"}]
-            set a [lindex $positions $i]
-            set b [lindex $positions [expr {$i + 1}]]
-            dict lappend items $side [list jumper $a $b]
+        dict set ends $net $positions
+        if {[dict exists $::left_x $net] || [dict exists $::right_x $net]} {
+            dict lappend items $side [list net [lindex $positions 0] $net]
+        } else {
+            dict lappend items $side [list jumper [lindex $positions 0] [lindex $positions end]]
         }
-        set side [expr {$segments % 2 ? "top" : "bottom"}]
-        dict lappend ends [lindex $positions end],$side $finish
-    }
-    foreach key [dict keys $ends] {
-        lassign [split $key ,] k side
-        set net [dict get $ends $key]
-        dict lappend items $side [list net $k $net]
     }
 
     # tracks: one per net, jumpers share tracks where they do not overlap
@@ -511,50 +544,46 @@ proc draw_res_array {devices y0} {
     set bottom_count [expr {[llength [lindex [dict get $layout bottom] 0]] + [llength [lindex [dict get $layout bottom] 1]]}]
     set top_count [expr {[llength [lindex [dict get $layout top] 0]] + [llength [lindex [dict get $layout top] 1]]}]
     set base [expr {$y0 + $::ring_width + $::ring_margin}]
-    set half [expr {$length / 2.0 + 2.08}]
+    set half [expr {$longest / 2.0 + 2.08}]
     set yc [expr {$base + [channel_height $bottom_count] + $half}]
-    set pad [expr {$length / 2.0 + 1.5}]
 
     foreach side {bottom top} {
         lassign [dict get $layout $side] tracks nets
         set sign [expr {$side eq "top" ? 1 : -1}]
         set start [expr {$yc + $sign * ($half + 0.25)}]
         set t 0
+        set links {}
         foreach group $tracks {
             set ty [expr {$start + $sign * ($t + 0.5) * $::channel_pitch}]
             foreach jumper $group {
                 lassign $jumper a b
-                set xa [lindex $centers $a]
-                set xb [lindex $centers $b]
-                hwire m2 [expr {$xa - 0.2}] [expr {$xb + 0.2}] $ty $::track_width
-                foreach xj [list $xa $xb] {
-                    vwire m1 $xj [expr {$yc + $sign * $pad}] [expr {$ty + $sign * 0.13}] 0.26
-                    via1_at $xj $ty
-                }
+                hwire m2 [expr {[lindex $centers $a] - 0.2}] [expr {[lindex $centers $b] + 0.2}] $ty $::track_width
+                lappend links $a $ty $b $ty
             }
             incr t
         }
         foreach net $nets {
             set ty [expr {$start + $sign * ($t + 0.5) * $::channel_pitch}]
             net_track $net $ty
-            dict for {key names} $ends {
-                lassign [split $key ,] k end_side
-                if {$end_side ne $side || $net ni $names} continue
-                set xj [lindex $centers $k]
-                vwire m1 $xj [expr {$yc + $sign * $pad}] [expr {$ty + $sign * 0.13}] 0.26
-                via1_at $xj $ty
-            }
+            foreach k [dict get $ends $net] {lappend links $k $ty}
             incr t
+        }
+
+        # metal1 from each segment's end contact to its track
+        foreach {k ty} $links {
+            set xj [lindex $centers $k]
+            set pad [expr {[dict get $::res [lindex $full $k] l] / 2.0 + 1.5}]
+            vwire m1 $xj [expr {$yc + $sign * $pad}] [expr {$ty + $sign * 0.13}] 0.26
+            via1_at $xj $ty
         }
     }
 
-    set last [expr {[llength $full] - 1}]
     for {set k 0} {$k <= $last} {incr k} {
         set device [lindex $full $k]
-        if {$device eq "dummy"} {set device $dummy_device}
         set cx [lindex $centers $k]
         place [res_cell $device] $cx $yc
         if {$k == 0 || $k == $last} {
+            set length [dict get $::res $device l]
             set outer [expr {$k == 0 ? -$::inner_half : $::inner_half}]
             foreach sign {1 -1} {
                 set y1 [expr {$yc + $sign * ($length / 2.0 + 0.6)}]
@@ -568,9 +597,7 @@ proc draw_res_array {devices y0} {
 
 proc array_width {kind devices rows} {
     if {$kind eq "res"} {
-        lassign $devices first second
-        set row [interleave_pattern $first $second [dict get $::res $first segments]]
-        return [row_width [concat [lindex $row 0] $row [lindex $row 0]] res]
+        return [row_width [concat [lindex $devices 0] $devices [lindex $devices end]] res]
     }
     set counts {}
     foreach device $devices {dict set counts $device [dict get $::mos $device units]}
@@ -582,13 +609,13 @@ proc array_width {kind devices rows} {
 }
 
 proc draw_stage1 {} {
-    foreach {device w l fingers} $::mos_sizes {
-        if {$fingers % $::unit_fingers} {error "$device has $fingers fingers, not whole units of $::unit_fingers"}
-        set units [expr {$fingers / $::unit_fingers}]
-        dict set ::mos $device [dict create w $w l $l units $units]
+    foreach {device w l fingers nf} $::mos_sizes {
+        if {$fingers % $nf} {error "$device has $fingers fingers, not whole units of $nf"}
+        set units [expr {$fingers / $nf}]
+        dict set ::mos $device [dict create w $w l $l nf $nf units $units]
     }
-    foreach {device w l segments} $::res_sizes {
-        dict set ::res $device [dict create w $w l $l segments $segments]
+    foreach {device w l} $::res_sizes {
+        dict set ::res $device [dict create w $w l $l]
     }
 
     set widest 0
