@@ -34,7 +34,7 @@ Xvbnoff VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 Xmslowb FBX VPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 Xmfastb FFX VPB VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=6.96 as=6.96 pd=52.64 ps=52.64
 Xfastswb FBX FASTB FFX VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xvbsw VBNC FGRSTB FBX VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xvbsw VBNC FGRSTB FBX VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xvbnb VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=20 ad=34.8 as=34.8 pd=248.6 ps=248.6
 Xvbtie VBN FGRST VBNC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -49,7 +49,7 @@ Xfgd VFG VFG FGS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 p
 Xfgr FGS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
 Xmfgb FBS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 m=21
 * W 36 keeps its drop near 30 mV, so the copy's pfet sees the replica's VSD
-Xfgbsw VFGB FGRSTB FBS VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+Xfgbsw VFGB FGRSTB FBS VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 Xfgbd VFGB VFGB FGBS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=21
 * 21 units of Xfgr in parallel keep the two drops equal
 Xfgbr1 FGBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
