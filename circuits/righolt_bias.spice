@@ -19,6 +19,15 @@ Xpdiode VPB VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * off in power-down: mirror gates to VDD
 Xpoff VPB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* VPB drives about 1.5 pF of mirror gates and must fall 1.3 V from its
+* power-down level, which 10 uA alone takes over 200 ns; while FGRST is
+* high a turn and a diode four times as large join it, at the same density
+Xturnb PTB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xturnbp PTP PDB PTB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xturnbr VPBC FGRST PTP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpdiodeb VPBC VPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xpbsw VPB FGRST VPBC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * tail reference: 10 uA always, 30 uA more in the fast range
 Xmslow VBN VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmfast FS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
@@ -82,4 +91,5 @@ Cw_vbnc VBNC VSS 5f
 Cw_vfg VFG VSS 20f
 Cw_vfgb VFGB VSS 10f
 Cw_vpb VPB VSS 5f
+Cw_vpbc VPBC VSS 3f
 .ends righolt_bias
