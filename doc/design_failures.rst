@@ -440,6 +440,23 @@ schematic unless marked.
    figures by the same gain: 9.0 to 24.8 mV, the worst sample being the
    one whose offset is near -17 mV.
 
+10. The reset copies of VFG and VBN reach their nodes through pfet switches.
+    At ss_cold a regular W 36 L 0.15 pfet dropped 0.19 V, so the VFG copy's
+    pfet ran at 0.18 V less VSD than the replica and VFG sat 3.4 mV low
+    during reset (DC operating point of the bias block). Low-Vt switches of
+    L 0.35 bring it to 1.3 mV at ss_cold, 1.1 mV at tt and 0.9 mV at ff_hot.
+11. In the wake bench at ss_cold VBN and VFG were still 8 mV short of their
+    final values on edge 3, and the wake row gave 1198.7 ns with 6 bad
+    samples. VPB, the gate of every pfet mirror, drives about 1.5 pF and must
+    fall 1.3 V from its power-down level on 10 uA, which took 80 ns before
+    VBN started to rise. A turn and a diode four times as large join VPB
+    while FGRST is high. A first version switched the diode copy with a
+    low-Vt pfet, whose leakage at ff_hot moved the running VFG by 24 mV; an
+    nfet switch does not. With the copy, VFG is 1.0 mV above its final value
+    on edge 3 and the gates are released on it, and the wake bench at
+    ss_cold gives 598.7 ns, no bad sample, 67 mV of common-mode error on
+    edge 4 and 63 mV after READY (schematic).
+
 After these attempts the offset is the open term. Eight mismatch samples at
 tt (offset bench, schematic) give a sigma of 21.3 mV in the fast range and
 16.7 mV in the slow one, against 9.14 and 5.70 mV for the drawn circuit.
@@ -591,10 +608,18 @@ device currents of M5, M7, the sinks and both halves saved.
    0.9 V when OUTSEL rose. tt: 96 mV on edge 4 and 58 mV after READY;
    ss_cold 142 and 144 mV, wake_ns unchanged. Kept.
 
+8. The trim share drawn as five fingers of W 1.5 L 2 instead of W 12 L 2,
+   so that the tie level sits near VCM rather than near VBN. CMC then sat at
+   0.69 to 0.87 V in the loop bench, but the wake bench gave 120 and 59 mV
+   of common-mode error at tt and 1098.7 ns, 4 bad samples, 167 and 162 mV
+   at ss_cold, no better than attempt 7; not kept.
+
 After attempt 7 the common mode at ss_cold still sits 40 to 140 mV low for
 microseconds after READY. In every hold phase the next stage's 2 pF, which
 still carries the common mode of the earlier samples, pulls the outputs,
 and in hold only the slow path acts on them. The residual between holds is
 the imbalance of M7 against the sinks after the outputs move from the tie
 level to VCM (M7's VSD falls by 0.2 V at L 0.5) divided by the fast path's
-transconductance, which the boost removes only with its 0.35 us lag.
+transconductance, which the boost removes only with its 0.35 us lag. Most
+of the slow-corner error was later traced to the bias, which was still
+settling when the gates were released (Bias across corners, attempt 11).
