@@ -121,6 +121,13 @@ def margins(text, names):
     return result
 
 
+def smallest(found):
+    """The (margin, name, sign) with the least margin; found must not be empty."""
+    if not found:
+        raise Failure("no margin to judge")
+    return min(found, key=lambda item: item[0])
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -152,7 +159,7 @@ def main(argv=None):
         names = [(f"xstage1.{name}", f"@m.xs1.{name}.m{NFET}") for name in stage1]
         names += [(f"xcmfb.{name}", f"@m.xcm.{name}.m{NFET}") for name in cmfb]
 
-        worst = None
+        found = []
         for sign in (1, -1):
             path = os.path.join(folder, f"stack_{'pos' if sign > 0 else 'neg'}.sp")
             with open(path, "w") as file:
@@ -162,14 +169,12 @@ def main(argv=None):
                 file.write(run.stdout + run.stderr)
             if run.returncode != 0 or "rror" in run.stdout + run.stderr:
                 raise Failure(f"ngspice failed on {path}")
-            for name, margin in margins(run.stdout, names).items():
-                if worst is None or margin < worst[0]:
-                    worst = (margin, name, sign)
+            found += [(margin, name, sign) for name, margin in margins(run.stdout, names).items()]
+        margin, name, sign = smallest(found)
     except Failure as error:
         print(f"stack: {error}", file=sys.stderr)
         return 1
 
-    margin, name, sign = worst
     print(f"stack limited by {name} at the {'positive' if sign > 0 else 'negative'} full-scale peak")
     print(f"stack_margin_mv = {margin:.1f}")
     return 0

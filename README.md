@@ -122,13 +122,13 @@ pinned Python packages into `build/venv` by itself.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the function bench at tt in the fast range through `signoff sim` |
+| `make sim` | draws the first stage and runs the function bench at tt in the fast range through `signoff sim` (on a fresh clone this is the first command) |
 | `make sim CORNER=ss MODE=slow BENCH=wake` | one bench at every corner of a process (or one named corner), in one range |
 | `make test` | unit tests, the mapped sequencer, and `signoff run` on every configuration in `signoff/` |
 | `make rtl` | synthesises the sequencer to sky130_fd_sc_hd and writes its transistor netlist |
 | `make layout` | draws righolt_stage1 with Magic into `build/layout/righolt_stage1.gds` |
 | `make layout-png` | draws the layout picture with KLayout (needs `PYTHON_EXE` or a python3 with the klayout module) |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, into `build/crossings/` |
+| `make crossings` | each block's shortest bench (stack, switch, loop, func, pd) at the crossings of the specification's ranges, outside CI, into `build/crossings/` |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
