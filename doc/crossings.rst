@@ -17,8 +17,9 @@ ff_hot_high_rc      ff       1.9 V   85 C   high
 ss_cold_low_rc      ss       1.7 V   -40 C  low
 ==================  =======  ======  =====  ==========
 
-The loop bench covers righolt_stage1, righolt_stage2 and righolt_cmfb in both
-ranges. The func bench covers righolt_bias, righolt_fgate and righolt_clkgen
+The stack bench covers the first stage's headroom and the switch bench the
+switches, the loop bench covers righolt_stage1, righolt_stage2 and
+righolt_cmfb in both ranges. The func bench covers righolt_bias, righolt_fgate and righolt_clkgen
 in both ranges, and the pd bench covers the power-down path of the bias and
 the clock gating. ``make -j2 crossings`` writes the scratch configuration
 ``build/crossings.toml``, which includes ``signoff/righolt.toml`` and adds the
@@ -32,126 +33,109 @@ Results
 -------
 
 The figures below come from one run of ``make -j2 crossings`` on the
-circuits of commit c807ea3 (the drawn first stage's extracted netlist, every
-other block a schematic), two simulations at a time with one thread each.
-The 20 runs took 25 minutes of wall time (00:54 to 01:19 by the times of
-the scratch configuration and of ``figures.txt``). The target ended with
-exit status 2, because two function runs missed their row; every run gave
-its figures.
+circuits of commit 670b8b7 (the drawn first stage's extracted netlist,
+every other block a schematic), two simulations at a time with one thread
+each, beside a sign-off run on the same machine. The 32 runs took 25
+minutes of wall time (08:01 to 08:26). The target ended with exit status 0:
+every run gave its figures and no row was missed.
 
-Function (func), largest held-sample error against the limit of 20 mV:
+Stack, smallest margin over VDSAT (limit 50 mV), switch (plate Ron C, limit
+0.1 ns), function (limit 20 mV) and power-down current (limit 2 uA):
 
-==================  ==================  ==================
-Crossing            Fast range          Slow range
-==================  ==================  ==================
-ss_cold_typical_rc  148.6 mV (missed)   9.1 mV
-ff_hot_low_supply   5.0 mV              1.6 mV
-ff_hot_high_rc      6.4 mV              5.2 mV
-ss_cold_low_rc      199.4 mV (missed)   5.8 mV
-==================  ==================  ==================
+==================  ==============  ========  =============  ========
+Crossing            Stack fast/slow Plate     Func fast/slow ipd
+==================  ==============  ========  =============  ========
+ss_cold_typical_rc  98.0 / 175.1    0.089 ns  5.9 / 7.2 mV   0.003 uA
+ff_hot_low_supply   64.5 / 184.3    0.038 ns  5.6 / 9.5 mV   0.143 uA
+ff_hot_high_rc      146.0 / 264.6   0.030 ns  1.5 / 4.9 mV   0.200 uA
+ss_cold_low_rc      67.7 / 159.0    0.089 ns  5.5 / 9.1 mV   0.003 uA
+==================  ==============  ========  =============  ========
 
-At both ss crossings READY marks 9 samples instead of 10.
+Stack margins are in mV. At both ss crossings READY marks 9 samples instead
+of 10 in the function bench.
 
-Loop gain (loop). The tracking loop's unity-gain frequency fu is given over
-both load states of the next stage, the margins and the common-mode
-crossover fc with the next stage's switch open and closed. The hold margin
-of the common-mode loop is estimated from the overshoot of a 10 uA step;
-no run overshot, which the bench prints as 73.8 degrees. The hold level is
-the output common mode before that step.
+Loop gain (loop), with the next stage's switch open and closed. The hold
+margin of the common-mode loop is estimated from the overshoot of a 10 uA
+step. T0 is the tracking loop's gain at 10 kHz, and CM to diff the
+differential output per volt of output common mode with 0.5 V at the input.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing, range
-     - fu (MHz)
+     - fu open / closed (MHz)
      - PM open / closed (deg)
-     - CM fc open / closed
-     - CM PM open / closed (deg)
-     - CM hold step (mV)
-     - CM hold level (V)
+     - CM PM open / closed / hold (deg)
+     - T0 (dB)
+     - CMC (V)
+     - CM to diff (V/V)
    * - ss_cold_typical_rc, fast
-     - 44.7 to 45.9
-     - 75.1 / 76.2
-     - 21.7 / 21.6 MHz
-     - 74.9 / 77.6
-     - -3.9
-     - 0.912
+     - 37.0 / 29.5
+     - 83.5 / 71.9
+     - 68.1 / 72.7 / 65.5
+     - 40.1
+     - 0.659
+     - 0.027
    * - ss_cold_typical_rc, slow
-     - 30.8 to 32.4
-     - 73.4 / 75.7
-     - 180 / 177 kHz
-     - 105.5 / 99.8
-     - -7.8
-     - 0.911
+     - 12.9 / 9.9
+     - 79.0 / 66.7
+     - 70.1 / 104.7 / 66.7
+     - 37.3
+     - 0.609
+     - 0.015
    * - ff_hot_low_supply, fast
-     - 37.6 to 47.4
-     - 77.7 / 71.1
-     - 13.8 / 10.4 MHz
-     - 77.7 / 85.7
-     - -4.8
-     - 0.916
+     - 36.0 / 29.2
+     - 78.9 / 64.0
+     - 70.2 / 79.3 / 61.1
+     - 38.4
+     - 0.597
+     - 0.024
    * - ff_hot_low_supply, slow
-     - 22.0 to 29.7
-     - 74.8 / 65.6
-     - 363 / 351 kHz
-     - 109.6 / 101.2
-     - -9.1
-     - 0.913
+     - 12.0 / 9.1
+     - 74.2 / 61.9
+     - 99.2 / 105.2 / 63.4
+     - 35.4
+     - 0.518
+     - 0.016
    * - ff_hot_high_rc, fast
-     - 34.0 to 40.8
-     - 81.6 / 71.7
-     - 20.0 / 14.1 MHz
-     - 80.8 / 84.8
-     - -4.1
-     - 0.914
+     - 28.3 / 24.0
+     - 84.7 / 69.2
+     - 73.1 / 74.4 / 63.2
+     - 40.0
+     - 0.618
+     - 0.017
    * - ff_hot_high_rc, slow
-     - 20.6 to 26.5
-     - 78.3 / 66.9
-     - 4.20 / 3.10 MHz
-     - 59.8 / 68.6
-     - -7.5
-     - 0.912
+     - 9.6 / 7.6
+     - 79.0 / 65.7
+     - 81.4 / 101.9 / 63.3
+     - 37.3
+     - 0.534
+     - 0.014
    * - ss_cold_low_rc, fast
-     - 52.5 to 54.0
-     - 73.1 / 74.2
-     - 18.7 / 18.6 MHz
-     - 68.4 / 72.3
-     - -4.2
-     - 0.912
+     - 42.6 / 33.4
+     - 80.5 / 69.3
+     - 62.9 / 71.8 / 65.1
+     - 39.7
+     - 0.662
+     - 0.030
    * - ss_cold_low_rc, slow
-     - 33.5 to 35.4
-     - 72.1 / 74.6
-     - 185 / 182 kHz
-     - 102.6 / 97.4
-     - -8.4
-     - 0.912
+     - 14.7 / 11.0
+     - 76.4 / 64.8
+     - 76.0 / 112.4 / 66.4
+     - 36.6
+     - 0.608
+     - 0.017
 
-Every track-state margin is met, the lowest being the common-mode loop's
-59.8 degrees at ff_hot_high_rc in the slow range. The crossover measure
-that found no crossing at ss_cold_low_rc on the earlier stage found one on
-this circuit.
-
-Power-down current (pd), with the limit of 2 uA:
-
-==================  ========
-Crossing            ipd
-==================  ========
-ss_cold_typical_rc  0.002 uA
-ff_hot_low_supply   0.141 uA
-ff_hot_high_rc      0.198 uA
-ss_cold_low_rc      0.002 uA
-==================  ========
+Every margin is met, the lowest being the tracking loop's 61.9 degrees at
+ff_hot_low_supply in the slow range, with the next stage's switch closed.
+The loop gain stays 6 to 11 dB below the plan's 46 dB and the common-mode
+to differential gain above its 0.01 V/V at every crossing, as at the
+locked corners.
 
 Open cases
 ----------
 
-The following cases miss a row at a crossing and are open:
-
-* The function error in the fast range at ss_cold_typical_rc (148.6 mV)
-  and ss_cold_low_rc (199.4 mV). Both are the ss_cold collapse of the
-  locked corner: the first-stage stack does not close at 1.7 V and -40 C
-  (design review V2, ``headroom`` in the open list).
-
-The earlier stage (commit ad158a3) missed the function row at the same two
-crossings (35.6 and 25.1 mV) and the common-mode hold margin at
-ss_cold_low_rc (16.3 degrees); the hold margin is now met there.
+No row is missed at a crossing. The earlier circuit (commit c807ea3) missed
+the function row in the fast range at ss_cold_typical_rc (148.6 mV) and
+ss_cold_low_rc (199.4 mV), where its first-stage stack did not close; this
+circuit gives 5.9 and 5.5 mV there.
