@@ -27,6 +27,9 @@ Xturnbp PTP PDB PTB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 Xturnbr VPBC FGRST PTP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpdiodeb VPBC VPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 Xpbsw VPB FGRST VPBC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* outside the reset the copy's drain sits on VDD, not floating, which left
+* the loop bench's operating point ill-defined at ff_cold
+Xpbup VPBC FGRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * tail reference: 10 uA always, 30 uA more in the fast range
 Xmslow VBN VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
