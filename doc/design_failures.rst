@@ -465,7 +465,7 @@ The load's weight is about gm5/(2Gk) (design review G2): M5 now runs at
 504 um2), and it carries the fast path's and the boost's current beside
 the pairs', which raises gm5 by about a third and adds the halves' own
 mismatch. The full-scale row is missed through that sample's offset. The
-remedies are the offset issue's: a fast path that steers a share of the
+remedies belong to the offset work: a fast path that steers a share of the
 tails, M5 at a lower (gm/I) and a larger area.
 
 Run time of the slow-range benches

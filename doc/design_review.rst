@@ -358,3 +358,172 @@ sign-off run listed in the README.
        by the same factor as the sense ratio rose.
      - loop
      - Met with 0.5 degrees to spare (CI run of 89633e4, extracted core).
+
+Review of the drawn circuit and of the bias plan
+------------------------------------------------
+
+The drawn circuit was reviewed from its netlists and waveforms (E1 to E9),
+and the plan revised for them went to one fresh reviewer (G1 to G6). The
+results come from the sign-off run of commit 670b8b7 (the drawn first
+stage's extracted netlist, every other block a schematic) unless the
+schematic or another run is named; schematic figures come from ``signoff
+sim ... --schematic`` of the same circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 12 13
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Result so far
+   * - E1
+     - The stack did not close at ss_cold: A at 0.398 V, the feedback
+       pair's lower tail in triode, the fast path's halves at the edge of
+       saturation and the boost's halves off.
+     - serious
+     - Pairs of W 12 L 1 fingers and tails of W 12 L 2 fingers near
+       moderate inversion, M5/M6 of W 15 L 0.5 fingers (VSG5 1.169 V at
+       ss_cold), VFG from a pair finger over a resistor sized for every
+       tail at every corner; the stack bench and its row.
+     - stack row; sfdr, settling and function at ss_cold
+     - Met. The stack row gives 71.1 mV or more at every corner in both
+       ranges (71.1 at ff_hot, fast range; sign-off run of 670b8b7,
+       extracted core). Function met everywhere (8.5 mV at worst,
+       ss_cold); SFDR at ss_cold 56.8 dBc against 33.4 (missed); settling
+       at ss_cold 40.6 ns against 47.3 (met).
+   * - E2
+     - The output stage's quiescent balance was not ratioed, so CMC sat
+       near the top of its range at tt and the slow corners' common mode
+       was 135 to 346 mV off.
+     - serious
+     - M7/M8 24 fingers of M5's finger; the sinks' fixed and trim shares
+       whole W 12 L 2 sink fingers, with a fast-range group; the VFG
+       replica from the pair's finger. The loop bench prints CMC in track
+       and hold.
+     - loop (cmc_track_v, cmc_hold_v); step cm_end_mv; wake cm_error_mv
+     - CMC sits 0.52 to 0.66 V, within 0 to 62 mV of VBN, at every corner
+       and range in track and hold (loop bench, schematic, and the
+       crossings). The step bench's common-mode error at the end of track
+       is 10.8 to 57.7 mV (extracted, against 18 to 288 mV before).
+   * - E3
+     - The held differential output followed the output common mode by
+       about 57 mV per volt.
+     - serious
+     - The loop bench prints the common-mode to differential gain of the
+       closed loop with 0.5 V at the input; the tails keep 72 mV or more
+       above VDSAT.
+     - loop (cm_to_diff_vv)
+     - Not met: 0.010 to 0.033 V/V at the five corners on the schematic,
+       0.014 to 0.030 at the crossings, against 0.01.
+   * - E4
+     - The plan's rows for the load (long M5, short M7) raised VSG5 and
+       unratioed the output stage.
+     - serious
+     - One finger, W 15 L 0.5, for M5 to M8.
+     - stack; loop
+     - Closed as a sizing rule; VSG5 1.169 V at ss_cold.
+   * - E5
+     - The offset terms were estimated, not measured.
+     - moderate
+     - Not done yet; the weights run belongs with the offset
+       work.
+     - offset row
+     - Open. The offset is 3 sigma -60.2 to +83.2 mV fast and -46.1 to
+       +62.4 mV slow (sigma 23.9 and 18.1 mV, extracted), worse than
+       before (G2).
+   * - E6
+     - The schematic and the extracted core disagreed at ss_cold (47.3
+       against 148.8 ns of settling).
+     - moderate
+     - The stack now closes with margin in both views.
+     - step and sfdr at ss_cold in both views
+     - Settling at ss_cold 40.6 ns extracted, 42.7 ns on the schematic;
+       SFDR at ss_cold 56.8 and 56.3 dBc.
+   * - E7
+     - CI took 53 minutes and 390 CPU minutes.
+     - moderate
+     - Not done yet.
+     - CI log
+     - Open. The sign-off run took 32 minutes and 213 CPU minutes on 8
+       cores.
+   * - E8
+     - The load and degeneration resistors were drawn side by side, not
+       interleaved.
+     - minor
+     - Each is drawn as equal series segments with their heads counted
+       (Ra and Rb two, each Rs four), interleaved A B B A in the layout.
+     - LVS; core sign-off
+     - Drawn and checked: LVS matches, DRC is clean and the layout fault
+       is caught (core sign-off, see the layout document).
+   * - E9
+     - The wake bench's title spoke of a 1 V input while its sources gave
+       0.5 V.
+     - minor
+     - Title corrected.
+     - reading
+     - Closed.
+   * - G1
+     - At ss_cold the switches that carry a signal or VFG have a dead
+       band, and the gates were captured about 80 mV short of VFG.
+     - serious
+     - Low-Vt W 40/128 plate switches, low-Vt transmission-gate reset
+       switches, a low-Vt next stage in the benches; the switch bench and
+       its plate_ron row; reset copies of VBN and VPB so the bias settles
+       before edge 3.
+     - switch (plate_ron row); wake at ss_cold
+     - Met: plate Ron C at most 0.089 ns at ss_cold (limit 0.1 ns), reset
+       switches at most 2.24 kohm. In the wake bench at ss_cold VFG is
+       1.0 mV above its final value on edge 3 and the gates are released
+       on it (schematic).
+   * - G2
+     - The offset budget cannot close with the levers first named: the
+       load's weight is about 1.6 V (gm/I)5.
+     - serious
+     - Not closed. M5 runs at a higher (gm/I) than before because the
+       stack at ss_cold needs its low VSG, and it carries the fast path's
+       and the boost's current; the fast path does not yet steer a share
+       of the tails.
+     - offset row
+     - Open, and worse than the drawn circuit (see E5).
+   * - G3
+     - One short length for M5 and M7 puts ro5 beside R in the first
+       stage's gain.
+     - moderate
+     - L 0.5 taken for GP's capacitance; the loop bench prints T0.
+     - loop (t0_db)
+     - T0 is 37 to 41 dB at every corner and range (schematic), below 46
+       dB.
+   * - G4
+     - The wake-up asked one node for two levels.
+     - serious
+     - OUTSEL returns the plates on the outputs one phase after FGRST
+       falls and the stage tracks from then until INSEL. The plan's CMC
+       hold without a tie was built and failed at every corner; the
+       outputs are tied to CMC while OUTSEL is low instead (design
+       failures, Wake-up with OUTSEL). A restart bench releases again
+       after 40 clocks of power-down.
+     - wake, wake_restart (cm_edge4_mv, cm_error_mv)
+     - wake met at tt, ss_hot and both ff corners (498.5 to 598.7 ns) and
+       missed at ss_cold (1298.7 ns, 6 samples marked valid too early);
+       the common mode is 54 to 78 mV off on edge 4 and 22 to 62 mV off
+       after READY (extracted, both decks).
+   * - G5
+     - The fast path's halves scale by more than 4:1 while the sinks'
+       fixed share scales 4:1; an integrating boost and CMC null
+       different offsets.
+     - moderate
+     - The sinks' fixed share has a fast-range group; the boost is a lag
+       of gain near 30 to its reference level.
+     - loop (CMC in both ranges)
+     - CMC within 62 mV of VBN in both ranges (loop bench, schematic).
+       The boost's level against its reference was not read again after
+       the last change of the sink count.
+   * - G6
+     - The cost budget exceeded the specification's aim.
+     - moderate
+     - Not done yet.
+     - CI log
+     - Open (see E7).
