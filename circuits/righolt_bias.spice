@@ -60,7 +60,8 @@ Xmfg VFG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 
 Xfgd VFG VFG FGS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xfgr FGS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18
 Xmfgb FBS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 m=21
-* W 36 keeps its drop near 30 mV, so the copy's pfet sees the replica's VSD
+* low-Vt, so its drop stays near 80 mV at ss_cold and the copy's pfet sees
+* nearly the replica's VSD
 Xfgbsw VFGB FGRSTB FBS VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58
 Xfgbd VFGB VFGB FGBS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=21
 * 21 units of Xfgr in parallel keep the two drops equal

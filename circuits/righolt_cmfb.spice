@@ -19,7 +19,7 @@ Xts SF FAST TB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 
 
 * boost: a second stage on the same gates whose output X drives two more
 * halves at A and B, for DC gain below its zero (Rx, Cx near 3 MHz); Rx0
-* to the halves' reference level makes it a lag of finite gain (near 10), so
+* to the halves' reference level makes it a lag of finite gain (near 30), so
 * at balance the halves carry their ratioed 32 uA and the boost cannot wind
 * against the slow path
 Xg1 X FGCM SG VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,8 +66,9 @@ Xpo CMC DC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 Xrz CMC CZ VSS sky130_fd_pr__res_high_po w=0.35 l=16
 Xccmc CZ VSS sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
-* while OUTSEL is low CMC and Ccmc sit on VBN, the level of a trim finger
-* at its nominal current, which is the output stage's balance
+* while OUTSEL is low both outputs are tied to CMC and Rz is bypassed, so the
+* trim share runs as a diode against M7/M8 and Ccmc stores the level that
+* balances them
 Xinp OUTSELB OUTSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xinn OUTSELB OUTSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xhpn OUTP OUTSELB CMC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
