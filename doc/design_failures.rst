@@ -457,6 +457,18 @@ schematic unless marked.
     ss_cold gives 598.7 ns, no bad sample, 67 mV of common-mode error on
     edge 4 and 63 mV after READY (schematic).
 
+12. Settling on the extracted core was 54.0 ns at ss_cold and 47.2 ns at
+    ff_hot with 0.55 pF Miller capacitors (a sign-off run stopped before
+    attempt 11). With 0.47 pF and attempt 11 it is 40.6 ns at ss_cold and
+    44.2 ns at ff_hot, and 48.4 ns at ss_hot, where it is still missed (CI
+    run of 9793cc8); the lowest tracking-loop margin fell to 61.7 degrees.
+13. The copy diode of attempt 11 had its drain floating outside the reset.
+    In the loop bench at ff_cold in the fast range, on the extracted core,
+    the operating point then needed gmin stepping and the loop gain came out
+    above 100 dB at every frequency, so neither margin was measured. A small
+    pfet holds that drain on VDD while FGRST is low, and both margins are
+    measured again (66.3 and 62.5 degrees there).
+
 After these attempts the offset is the open term. Eight mismatch samples at
 tt (offset bench, schematic) give a sigma of 21.3 mV in the fast range and
 16.7 mV in the slow one, against 9.14 and 5.70 mV for the drawn circuit.
