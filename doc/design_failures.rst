@@ -635,3 +635,36 @@ level to VCM (M7's VSD falls by 0.2 V at L 0.5) divided by the fast path's
 transconductance, which the boost removes only with its 0.35 us lag. Most
 of the slow-corner error was later traced to the bias, which was still
 settling when the gates were released (Bias across corners, attempt 11).
+
+FAST changed while running
+--------------------------
+
+The range bench lowers FAST after ten clocks and raises it again ten clocks
+later, with a DC input of 0.5 V and the clock at 10 MHz in both ranges.
+Figures here come from a copy of the range deck that also saves A, B, Y,
+GP, GN, CMC, X, VBN, VFG, the four gates, FGRST, OUTSEL and INSEL (not
+committed), run with ``signoff sim`` on the extracted core.
+
+The outputs reach the rails after each change. When FAST falls, half of
+the fast path's tail and two of the 25 sink fingers switch off at once,
+while VBN needs about 300 ns to move from 0.644 to 0.578 V at tt. M5 loses
+the fast path's share at once, M7 follows it, and the sinks on the slower
+VBN pull the outputs down to 0.07 V within the first clock; the boost is
+already at its limit (X at 1.02 V) and cannot make up the difference.
+When FAST rises the same shares switch on and the outputs rise to 1.41 V
+at tt and 1.64 V at the peak. READY falls on the FAST edge itself, and the
+sequencer's rerun ties the outputs to CMC again two clocks later, so none
+of these samples is marked valid.
+
+The missed samples come later. After the rerun in the slow range the held
+output approaches its level by a factor of about 0.15 per clock at tt and
+0.1 at ff_hot, because a 50 ns track phase is short for the slow range's
+crossover of about 6 MHz. The first sample marked valid lay 1.7 mV (tt)
+and 1.2 mV (ff_hot) from the level of that range and the next one within
+0.3 mV.
+
+1. READY after a range change waits for bit 5 of the sequencer's count
+   instead of bit 3, two clocks more; a release from power-down keeps four
+   clocks, so the wake rows do not move. range_bad_samples went from 1 to
+   0 at tt, ss_hot and ff_hot and stayed 0 at ss_cold, with 5 samples
+   marked valid in each run instead of 9 to 12.
