@@ -668,3 +668,91 @@ and 1.2 mV (ff_hot) from the level of that range and the next one within
    clocks, so the wake rows do not move. range_bad_samples went from 1 to
    0 at tt, ss_hot and ff_hot and stayed 0 at ss_cold, with 5 samples
    marked valid in each run instead of 9 to 12.
+
+Common mode into the held differential
+--------------------------------------
+
+The loop bench's copy with every loop closed, a DC input of 0.5 V and 1 uA
+of AC current into each output prints the common-mode to differential gain
+at 10 kHz. It is 0.013 to 0.033 V/V against the plan's 0.01. Every figure
+below comes from the loop bench on the schematic in the fast range
+(``signoff sim signoff/righolt.toml loop --schematic --at fast=1``), and
+the breakdown from a scratch copy of that copy alone with the AC values of
+the inner nodes printed (not committed). Before the attempts the gain was
+0.01316 at tt and 0.01477 at ss_cold, with T0 of 41.1 and 41.3 dB and the
+smallest tracking-loop margin 65.9 degrees at tt.
+
+1. The fast range's Rs cut from 2.6 to 1.6 kohm (outer segments l 2.25,
+   middle ones l 10.7, so the slow range keeps about 7 kohm). T0 rose to
+   42.7 dB and the gain to 0.01581, and the margin fell to 60.2 degrees.
+   Not kept.
+2. Pairs of W 24 L 2 fingers (same W/L, longer channel). The larger gates
+   lower the dividers' k, so T0 fell to 35.3 dB and the gain rose to
+   0.0292. Not kept.
+3. M5/M6 of 64 W 15 L 1 fingers and M7/M8 of 48, as design review G3
+   proposes. T0 rose to 47.2 dB at tt and 46.7 dB at ss_cold, but the gain
+   fell only to 0.01095 at tt and rose to 0.01902 at ss_cold, the tracking
+   margin fell to 51.0 degrees and the common-mode margin to 44.8 degrees
+   at tt, and the stack bench's margin at ss_cold fell from 88.7 to 63.5 mV
+   (M1). Not kept.
+4. Half of each input gate's fixed plate returned to each output plate, so
+   both pairs' gates move with the output common mode and the tails' and
+   pairs' different output conductances at 0.5 V cancel between the pairs.
+   The gain stayed at 0.013165 at tt, and the step bench at ss_hot went from
+   39.9 to 41.3 ns. Not kept.
+
+The breakdown at tt shows why the pairs are not the cause. With 435 uV of
+output common mode the differential output is 5.72 uV and A minus B is
+8.68 uV. Attempt 4 moved the gates' differential error from 1.48 to
+1.19 uV, but A minus B and the output stayed within 0.1%. The differential
+output is therefore set at the output stage itself, where M7/M8 and the
+sinks sit at 0.65 and 1.15 V and turn a common-mode move into a
+differential current, and the loop only divides that current by its gain.
+The longer M7 of attempt 3 lowered the gain at tt but not at ss_cold, and
+it costs the margins that the settling row needs. The row stays open in
+the list.
+
+Settling at ss_hot
+------------------
+
+The step bench misses 45 ns only at ss_hot: 48.4 ns on the extracted core
+(CI run of 9793cc8) and 39.9 ns on the schematic. The inner nodes of the
+step bench at ss_hot on the extracted core (a scratch copy of the deck that
+also saves the sink gates G9P and G10N, not committed) show why. From 25 ns
+after the step the held error is a tail of 2.8 mV that decays with a time
+constant of 35 to 40 ns, while GP minus GN drifts from -14.5 to -7 mV and
+A minus B from -13.3 to -7 mV with the same time constant. That is a
+doublet: in the slew the sink gates follow GP through Cb, and they return to
+VBN through Rb, whose load is Cb and M9's gate (about 3.2 pF together, not
+Cb alone as the stage's comment of "about 6 ns" assumed). While they return,
+the sinks' current differs from the pfets', GP and GN carry the difference
+and the loop holds the error that GP needs. At ss_cold the tail has the
+opposite sign and comes with the output common mode, which settles with the
+same gates and is turned into a differential by the output stage (see
+Common mode into the held differential).
+
+Each attempt below changed stage 2 in a scratch copy; figures are the step
+bench's settle_ns on the extracted core (``signoff sim signoff/righolt.toml
+step --corner C``), base 48.4 ns at ss_hot and 40.6 ns at ss_cold.
+
+1. Rb of w 1.41 l 3 (about 1 kohm) and its switch W 4: 52.8 ns at ss_hot,
+   with an overshoot of 25 mV that decays in about 10 ns. Not kept.
+2. Rb of w 0.35 l 2 (about 2.6 kohm): 70.1 ns at ss_hot. Not kept.
+3. Rb of l 5 (about 5.6 kohm): 29.1 ns at ss_hot, 61.5 ns at ss_cold. Not
+   kept.
+4. Rb of l 6 (about 6.6 kohm): 13.6 ns at tt, 23.6 at ss_hot, 10.2 at
+   ff_cold and 20.6 at ff_hot, but 75.0 ns at ss_cold with the common mode
+   75 mV off at the end of track. Not kept.
+5. Rb of l 8: 44.8 ns at ss_hot. Rb of l 20: 97.6 ns at ss_hot, the common
+   mode 168 mV off at the end of track. Not kept.
+6. Cb of 16 by 16 um with Rb of l 4: 38.4 ns at ss_hot, 51.5 ns at ss_cold.
+   Not kept.
+
+Rb and Cb move the residue between the hot and the cold slow corner and do
+not remove it: a longer time constant helps the differential doublet at
+ss_hot and leaves the common mode longer off at ss_cold. Both tails come
+from the sink gates' return; a remedy has to make that return either much
+faster than the settling or so slow that it is constant within a sample,
+with the common mode held by the loops rather than by the gates, and lower
+the output stage's common-mode to differential conversion. The row stays
+open in the list with 48.4 ns at ss_hot.

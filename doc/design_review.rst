@@ -417,7 +417,8 @@ sim ... --schematic`` of the same circuits.
        above VDSAT.
      - loop (cm_to_diff_vv)
      - Not met: 0.010 to 0.033 V/V at the five corners on the schematic,
-       0.014 to 0.030 at the crossings, against 0.01.
+       0.014 to 0.030 at the crossings, against 0.01; four attempts
+       recorded, the conversion located at the output stage (H3).
    * - E4
      - The plan's rows for the load (long M5, short M7) raised VSG5 and
        unratioed the output stage.
@@ -495,7 +496,9 @@ sim ... --schematic`` of the same circuits.
      - L 0.5 taken for GP's capacitance; the loop bench prints T0.
      - loop (t0_db)
      - T0 is 37 to 41 dB at every corner and range (schematic), below 46
-       dB.
+       dB. M5/M6 and M7/M8 at L 1 gave 47.2 dB at tt and 46.7 dB at
+       ss_cold but a tracking margin of 51 degrees and a stack margin of
+       63.5 mV, and were not kept (H3).
    * - G4
      - The wake-up asked one node for two levels.
      - serious
@@ -527,3 +530,56 @@ sim ... --schematic`` of the same circuits.
      - Not done yet.
      - CI log
      - Open (see E7).
+
+Cases found in the bias work
+----------------------------
+
+Found while closing the rows of the bias work, from the inner nodes'
+waveforms (design failures, FAST changed while running, Common mode into
+the held differential and Settling at ss_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 13 13
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Result so far
+   * - H1
+     - After a FAST change the outputs reach both rails for about 300 ns
+       while VBN moves, and READY rose again while the slow range was still
+       settling by about 0.15 of its error per clock, so one sample was
+       marked valid 1.2 to 1.7 mV off.
+     - serious
+     - The sequencer keeps READY low for two more clocks after a range
+       change (six in all); the release keeps its four.
+     - range (range_bad_samples)
+     - 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot in scratch runs of the
+       range deck on the extracted core; the sign-off result is in the
+       README.
+   * - H2
+     - The held error at ss_hot has a 2.8 mV tail with a 35 to 40 ns time
+       constant: the sink gates return through Rb with Cb and M9's gate
+       (about 3.2 pF), a doublet the stage's comment had put at 6 ns.
+     - serious
+     - None yet. Six changes of Rb and Cb moved the residue between ss_hot
+       and ss_cold without removing it.
+     - step (settle_ns) at ss_hot and ss_cold
+     - Missed at ss_hot: 48.4 ns (extracted; 39.9 ns on the schematic);
+       the best trade found (Cb 16 um) gives 38.4 ns there and 51.5 ns at
+       ss_cold.
+   * - H3
+     - The common-mode to differential gain is set at the output stage,
+       where M7/M8 and the sinks sit at 0.65 and 1.15 V, not in the pairs;
+       the loop only divides it.
+     - moderate
+     - None yet. Faster degeneration, longer pair fingers, longer M5/M7
+       and a split of the gates' fixed plates were tried; none met 0.01 V/V
+       at every corner without losing the margins.
+     - loop (cm_to_diff_vv, t0_db)
+     - Missed: 0.010 to 0.033 V/V (schematic); the best, M5/M7 at L 1,
+       gave 0.011 at tt and 0.019 at ss_cold with the tracking margin at
+       51 degrees.
