@@ -39,8 +39,11 @@ Xm7 OUTP GP VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd
 Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd=367.2 ps=367.2
 
 * sinks: mirrors of VBN sized near the pfets' current at tt, whose gates
-* follow GP through Cb for the first few ns of a slew (Rb Cb about 6 ns),
-* so both output edges are boosted; in hold Rb is cut and the gates float,
+* follow GP through Cb in a slew, so both output edges are boosted, and
+* return to VBN through Rb against Cb and M9's gate (about 3.2 pF, near
+* 15 ns at tt; the step bench shows a tail of 35 to 40 ns at ss_hot, and
+* this coupling also gives the common-mode loop its phase lead, design
+* failures, Settling at ss_hot); in hold Rb is cut and the gates float,
 * so Cb no longer loads GP and each sink helps its pfet recover from the
 * next stage's charge
 * fixed share in W 12 L 2 sink fingers: three quarters of M5's 32 tail,

@@ -748,11 +748,69 @@ step --corner C``), base 48.4 ns at ss_hot and 40.6 ns at ss_cold.
 6. Cb of 16 by 16 um with Rb of l 4: 38.4 ns at ss_hot, 51.5 ns at ss_cold.
    Not kept.
 
-Rb and Cb move the residue between the hot and the cold slow corner and do
-not remove it: a longer time constant helps the differential doublet at
-ss_hot and leaves the common mode longer off at ss_cold. Both tails come
-from the sink gates' return; a remedy has to make that return either much
-faster than the settling or so slow that it is constant within a sample,
-with the common mode held by the loops rather than by the gates, and lower
-the output stage's common-mode to differential conversion. The row stays
-open in the list with 48.4 ns at ss_hot.
+7. Cb removed, Rb kept: 17.2 ns at tt, 22.8 at ss_hot, but 57.6 at
+   ss_cold. The sink gates are still kicked, now through M9's gate-drain
+   capacitance: at ss_cold G9P minus G10N is 14 mV at 10 ns and returns
+   through Rb with about 25 ns, and the held error follows it. The sfdr
+   bench at ss_cold gave 56.7 dBc. Not kept.
+8. Rb of 0.3 Mohm (w 0.35 l 300, a time constant near 1 us) with an nfet
+   on INSELB that ties each gate to VBN until INSEL rises: 17.9 ns at tt,
+   25.3 at ss_cold, 26.0 at ss_hot, 14.6 at ff_cold and 27.3 at ff_hot,
+   and the doublet is gone from the track phase (GP minus GN within
+   0.35 mV of its end value from 25 ns at ss_hot). A sign-off run of the
+   copy (``signoff run``, stopped after the sfdr, step and wake benches)
+   gave SFDR 62.5 dBc at tt, 54.2 at ss_cold, 61.2 at ss_hot, 62.4 at
+   ff_cold and 63.7 at ff_hot, and the wake row 1098.7 to 1798.4 ns at
+   every corner with 3 to 12 samples marked valid too early. The held
+   error after the wake-up's first step sat 1.1 to 1.6 mV off and returned
+   over about 2.5 us: the gates now hold the static shift of GP, which
+   must move whenever the output level moves, because M7's and the sinks'
+   output conductances change with their VDS, and a 1 us return is a slow
+   doublet that the step bench's 150 ns track phase does not show. With
+   Cb of 31, 16 and 11 um the step bench gave 27.0, 24.9 and 23.9 ns at
+   ss_hot and the sfdr bench 55.5, 53.3 and 52.6 dBc at ss_cold; with Rb
+   of 0.1 Mohm 24.3 ns at ss_hot and 31.8 at ss_cold. Not kept.
+9. The sinks' gates on VBN itself, without Cb, Rb or switch: both
+   sinks' kicks then meet on one node of about 20 pF, where the
+   differential parts cancel. 17.8 ns at tt, 23.2 at ss_cold and 26.5 at
+   ss_hot, hold recovery 18.2 to 22.2 ns, SFDR 58.2 dBc at ss_cold (against
+   56.8), the wake bench 598.6 ns at tt and 1198.7 ns at ss_cold. But the
+   loop bench's common-mode margin fell to 55.3 degrees at tt in the fast
+   range, 51.9 at ss_cold and 50.1 at ff_cold in the slow range, and at
+   ff_cold in the fast range its operating point failed (gmin stepping).
+   The phase of the common-mode loop at its crossover went from -111.6 to
+   -124.7 degrees at tt, and the crossover from 21.3 to 25.0 MHz: the sinks'
+   coupling through Cb gives that loop its phase lead. Not kept.
+10. Attempt 9 with 0.7 pF from GP and GN to VSS, the load that Cb and M9's
+    gate put on GP: 21.3 ns at ss_cold and 26.5 at ss_hot, but the
+    common-mode margin fell further (50.1 degrees at tt, 49.4 at ss_cold
+    and 47.9 at ff_cold in the slow range). Not kept.
+11. One gate node for both sinks, coupled to GP and to GN by a Cb each, so
+    that only the common mode reaches the sinks: 26.8 ns at tt, 14.1 at
+    ss_cold and 26.2 at ss_hot, but the common mode was 113 mV off at the
+    end of track at ss_cold and 85 mV at ss_hot, and the tracking margin
+    58.6 degrees at tt. Not kept.
+12. Only 6 of the 23 fixed fingers coupled, the other 17 on VBN: with Cb of
+    22 um 46.9 ns at ss_cold and 56.7 at ss_hot; with Cb of 11 um 31.8 and
+    38.3 ns, but common-mode margins of 50.9 (ff_cold, fast), 52.7
+    (ff_cold, slow), 54.9 (ss_cold, slow) and 58.0 degrees (tt, fast). Not
+    kept.
+
+Attempts 1 to 6 ran the step bench; attempts 7 to 12 ran it in copies of the
+step deck that also save A, B, Y, GP, GN, the sink gates and CMC, and the
+loop, sfdr and wake benches at the corners named, all through ``signoff sim``
+on the extracted core with stage 2 changed in a scratch copy. The
+figures show one trade. The sinks' coupling through Cb gives the
+common-mode loop the phase lead that keeps its margin above 55 degrees,
+and the same coupling leaves a doublet whose size is the static shift of GP
+with the output level and whose time constant is the gates' return. No
+return time clears the 45 ns settling at every corner and keeps the other
+rows: near the present Rb a longer return helps ss_hot and leaves the common
+mode longer off at ss_cold, where the output stage turns it into a
+differential error (attempts 3 to 5), and a return far slower than the track
+phase holds an error over microseconds (attempt 8). Without the
+coupling, settling is met at every corner tried and the SFDR at ss_cold
+rises by 1.4 dB, so the next attempt belongs to the common-mode loop, a
+lead of its own in the fast path, together with a higher output resistance
+of the output stage (design review G3 and H3), which shrinks GP's static
+shift. The row stays open in the list with 48.4 ns at ss_hot.

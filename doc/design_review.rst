@@ -566,11 +566,16 @@ the held differential and Settling at ss_hot).
        (about 3.2 pF), a doublet the stage's comment had put at 6 ns.
      - serious
      - None yet. Six changes of Rb and Cb moved the residue between ss_hot
-       and ss_cold without removing it.
+       and ss_cold without removing it. Without the coupling (sink gates
+       on VBN) settling was met at every corner tried and the SFDR at
+       ss_cold rose to 58.2 dBc, but the common-mode margin fell to 50.1
+       degrees, because the coupling gives that loop its phase lead; a
+       1 us return moved the doublet into the wake rows. Twelve attempts
+       in all.
      - step (settle_ns) at ss_hot and ss_cold
-     - Missed at ss_hot: 48.4 ns (extracted; 39.9 ns on the schematic);
-       the best trade found (Cb 16 um) gives 38.4 ns there and 51.5 ns at
-       ss_cold.
+     - Missed at ss_hot: 48.4 ns (extracted; 39.9 ns on the schematic).
+       The next attempt needs a lead of the common-mode loop's own and a
+       higher output resistance of the output stage.
    * - H3
      - The common-mode to differential gain is set at the output stage,
        where M7/M8 and the sinks sit at 0.65 and 1.15 V, not in the pairs;
