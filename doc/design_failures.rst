@@ -814,3 +814,22 @@ rises by 1.4 dB, so the next attempt belongs to the common-mode loop, a
 lead of its own in the fast path, together with a higher output resistance
 of the output stage (design review G3 and H3), which shrinks GP's static
 shift. The row stays open in the list with 48.4 ns at ss_hot.
+
+READY read at the edge that moves it
+------------------------------------
+
+The CI run of 690c7af gave the wake rows 598.6 ns at tt and 598.5 ns at
+ff_hot, where the run of 9793cc8 had given 498.6 and 498.5 ns with the same
+circuit; only the sequencer's netlist differed (the range change's two more
+flip-flops). In the wake deck at tt READY rose at 1700.606 ns and HOLD fell,
+ending the hold phase of a held sample, at 1700.600 ns: both follow the
+same CLKQ edge, about 0.4 ns after it. The benches read READY at HOLD's
+fall, so that sample counted as ready or not by a race of 6 ps, and one
+clock of the wake figure with it. A converter reads READY during the hold
+phase, and the sequencer moves READY only where a hold phase ends (apart
+from its drop when FAST changes), so the benches now mark a sample
+ready only if READY is high through its whole hold phase. On the same
+waveforms every figure of the wake, wake_restart, range and sfdr benches is
+unchanged (the first ready sample at tt and ff_hot is the one at 1800.6 ns,
+edge 6 of the plan), and a unit test puts READY 6 ps on either side of the
+fall and in the middle of a hold phase.

@@ -588,3 +588,16 @@ the held differential and Settling at ss_hot).
      - Missed: 0.010 to 0.033 V/V (schematic); the best, M5/M7 at L 1,
        gave 0.011 at tt and 0.019 at ss_cold with the tracking margin at
        51 degrees.
+   * - H4
+     - READY and the end of a hold phase follow the same CLKQ edge within
+       6 ps, and the benches read READY at HOLD's fall, so a netlist change
+       moved the wake rows by one clock (498.6 to 598.6 ns at tt).
+     - moderate
+     - Benches mark a sample ready only if READY is high through its whole
+       hold phase, as a converter reading READY during hold sees it; the
+       sequencer moves READY only where a hold phase ends, apart from its
+       drop when FAST changes.
+     - unit test of the held samples; wake, wake_restart, range
+     - The figures of the CI run of 690c7af are unchanged when its
+       waveforms are read this way; 598.4 to 598.7 ns at every corner but
+       ss_cold.

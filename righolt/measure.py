@@ -40,8 +40,21 @@ def held_samples(t, cap, hold, ready, vdd, ind=None):
         if ind is not None and len(before):
             level = float(np.interp(before[-1], t, ind))
         value = float(np.interp(fall + HOLD_OFFSET, t, cap))
-        samples.append(Sample(float(fall), value, bool(np.interp(fall, t, ready) > half), level))
+        samples.append(Sample(float(fall), value, ready_throughout(t, ready, before, fall, half), level))
     return samples
+
+
+def ready_throughout(t, ready, rises_before, fall, half):
+    # a sample is marked ready only if READY stays high through its whole
+    # hold phase, as a converter reading READY during hold would see it.
+    # READY moves on the clock edge that ends a hold phase, picoseconds from
+    # HOLD's fall, so a reading at the fall alone would depend on that race
+    if len(rises_before) == 0:
+        return bool(np.interp(fall, t, ready) > half)
+    start = rises_before[-1]
+    inside = (t > start) & (t < fall)
+    levels = np.concatenate([np.interp([start, fall], t, ready), np.asarray(ready)[inside]])
+    return bool(levels.min() > half)
 
 
 def ready_values(samples):

@@ -81,6 +81,23 @@ def test_held_value_is_cap_1ns_before_hold_falls():
     assert [s.ready for s in samples] == [False, False, True, False, False]
 
 
+def race_bench(ready_rise):
+    # three hold phases, falling at 20, 50 and 80 ns; READY rises once
+    t = np.unique(np.concatenate([np.arange(0, 100.5, 0.5) * NS, [ready_rise - 1e-12, ready_rise + 1e-12]]))
+    hold = pwl(t, [(0, 0), (10 * NS, 0), (10.1 * NS, VDD), (20 * NS, VDD), (20.1 * NS, 0),
+                   (40 * NS, 0), (40.1 * NS, VDD), (50 * NS, VDD), (50.1 * NS, 0), (70 * NS, 0),
+                   (70.1 * NS, VDD), (80 * NS, VDD), (80.1 * NS, 0), (100 * NS, 0)])
+    ready = np.where(t > ready_rise, VDD, 0.0)
+    return held_samples(t, 1e7 * t, hold, ready, VDD)
+
+
+@pytest.mark.parametrize("ready_rise", [50.05 * NS - 6e-12, 50.05 * NS + 6e-12, 45 * NS])
+def test_ready_marks_only_samples_with_ready_through_their_hold(ready_rise):
+    # READY rising a few ps before or after HOLD's fall, or in the middle of
+    # the hold phase, marks the next sample first
+    assert [s.ready for s in race_bench(ready_rise)] == [False, False, True]
+
+
 def test_fall_too_early_to_read_has_no_sample():
     t, cap, hold, ready, ind = held_bench()
     late = t >= 4.5 * NS
