@@ -79,7 +79,16 @@ closed (A, B, Y, GP and GN joined). From OUTSEL until INSEL the stage tracks
 without a break, so both loops act on the outputs before the input plates
 return. Afterwards S1/S2 follow PHI and S3/S4 PHINO as planned.
 
-Miller capacitors are 0.55 pF with 1.2 kohm in series.
+Miller capacitors are 0.47 pF with 1.2 kohm in series (0.55 pF cost
+settling at ss_cold and ff_hot; design failures, Bias across corners,
+attempt 12).
+
+The sinks' gates return to VBN through Rb against Cb and M9's gate, about
+15 ns at tt, and this return leaves a slow tail in the step response at
+ss_hot. The plan's slew budget counts on the coupling, and the common-mode
+loop's margin depends on it; removing it met settling at every corner
+tried but cut that margin below 55 degrees (design failures, Settling at
+ss_hot).
 
 Common-mode feedback (righolt_cmfb)
 -----------------------------------
@@ -118,6 +127,12 @@ The sequencer has a fourth output, OUTSEL. It rises on the falling CLKQ edge
 that follows edge 3 and falls at once whenever FGRST rises (PD, or a rerun
 after a change of FAST), through a negative-edge flip-flop reset by PD and a
 gate with the FGRST flip-flop.
+
+READY rises on edge 6 after a release, as planned, but two clocks later
+after a rerun that a change of FAST started, because the slow range run from
+a fast clock kept about a sixth of its error from clock to clock and one
+sample was marked valid 1.2 to 1.7 mV off (design failures, FAST changed
+while running).
 
 First stage without bleed sources
 ---------------------------------

@@ -509,10 +509,10 @@ sim ... --schematic`` of the same circuits.
        failures, Wake-up with OUTSEL). A restart bench releases again
        after 40 clocks of power-down.
      - wake, wake_restart (cm_edge4_mv, cm_error_mv)
-     - wake met at tt, ss_hot and both ff corners (498.5 to 598.7 ns) and
+     - wake met at tt, ss_hot and both ff corners (598.4 to 598.7 ns) and
        missed at ss_cold (1298.7 ns, 6 samples marked valid too early);
        the common mode is 54 to 78 mV off on edge 4 and 22 to 62 mV off
-       after READY (extracted, both decks).
+       after READY (extracted, both decks, CI run of db58eaa).
    * - G5
      - The fast path's halves scale by more than 4:1 while the sinks'
        fixed share scales 4:1; an integrating boost and CMC null
@@ -557,9 +557,8 @@ the held differential and Settling at ss_hot).
      - The sequencer keeps READY low for two more clocks after a range
        change (six in all); the release keeps its four.
      - range (range_bad_samples)
-     - 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot in scratch runs of the
-       range deck on the extracted core; the sign-off result is in the
-       README.
+     - Met: 0 at tt, ss_cold, ss_hot, ff_cold and ff_hot (extracted, CI
+       run of db58eaa), against 1 at tt and ff_hot before.
    * - H2
      - The held error at ss_hot has a 2.8 mV tail with a 35 to 40 ns time
        constant: the sink gates return through Rb with Cb and M9's gate
@@ -599,5 +598,6 @@ the held differential and Settling at ss_hot).
        drop when FAST changes.
      - unit test of the held samples; wake, wake_restart, range
      - The figures of the CI run of 690c7af are unchanged when its
-       waveforms are read this way; 598.4 to 598.7 ns at every corner but
+       waveforms are read this way, and the CI run of db58eaa, which reads
+       them so, gives the same: 598.4 to 598.7 ns at every corner but
        ss_cold.

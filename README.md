@@ -52,70 +52,85 @@ gates and raises READY after power-down.
 Figures marked extracted come from the drawn first stage (righolt_stage1's
 extracted netlist) with every other block as a schematic; every bench of
 the sign-off takes it. The figures come from the sign-off run in CI of
-commit 9793cc8 (`.ci/run` on a clean clone, 2026-12-25); the commits after
-it change only the documents and the reasons in `signoff/pending`. The
-worst value is over the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) and both ranges where the row asks for them.
+commit db58eaa (`.ci/run` on a clean clone, 2026-12-25); the commit after
+it changes only this file, documents under doc/ and the reasons in
+`signoff/pending`. The worst value is over the five corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot) and both ranges where the row asks for
+them.
 
 | Row | Limit | tt | Worst and other corners | Status |
 |---|---|---|---|---|
-| SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 63.2 dBc | 56.8 dBc (ss_cold); 62.0 ss_hot, 63.4 ff_cold, 64.9 ff_hot | missed |
-| Settling of a 1 V step to 0.1% (extracted) | at most 45 ns | 38.2 ns | 48.4 ns (ss_hot); 40.6 ss_cold, 30.3 ff_cold, 44.2 ff_hot | missed |
-| Tracking-loop phase margin (extracted) | at least 55 deg | | 61.7 deg (ff_hot, slow); 20 values up to 86.1 | met |
-| Common-mode loop phase margin (extracted) | at least 55 deg | | 61.5 deg (ss_hot, fast); 30 values up to 108.8 | met |
-| Wake to a held output within 0.1% (extracted) | at most 1000 ns | 498.6 ns | 1298.7 ns (ss_cold); 598.7 ss_hot, 598.4 ff_cold, 498.5 ff_hot | missed |
-| Wake after 40 clocks of power-down (extracted) | at most 1000 ns | 498.6 ns | 1298.7 ns (ss_cold); 598.4 to 598.7 elsewhere | missed |
-| Offset, 30 samples in each range (extracted) | 3 sigma at most 18 mV | fast: -40.8 to +55.6 mV (sigma 16.1); slow: -31.4 to +43.0 mV (sigma 12.4) | | missed |
+| SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 63.2 dBc | 56.8 dBc (ss_cold); 61.9 ss_hot, 63.4 ff_cold, 64.8 ff_hot | missed |
+| Settling of a 1 V step to 0.1% (extracted) | at most 45 ns | 38.1 ns | 48.4 ns (ss_hot); 40.6 ss_cold, 30.2 ff_cold, 44.2 ff_hot | missed |
+| Tracking-loop phase margin (extracted) | at least 55 deg | 64.3 deg | 61.7 deg (ff_hot, slow); 20 values up to 86.1 | met |
+| Common-mode loop phase margin (extracted) | at least 55 deg | 63.0 deg | 61.5 deg (ss_hot, fast); 30 values up to 108.8 | met |
+| Wake to a held output within 0.1% (extracted) | at most 1000 ns | 598.6 ns | 1298.7 ns (ss_cold); 598.7 ss_hot, 598.4 ff_cold, 598.5 ff_hot | missed |
+| Wake after 40 clocks of power-down (extracted) | at most 1000 ns | 598.6 ns | 1298.7 ns (ss_cold); 598.4 to 598.7 elsewhere | missed |
+| Offset, 30 samples in each range (extracted) | 3 sigma at most 18 mV | fast: -41.0 to +55.7 mV (sigma 16.1); slow: -31.4 to +43.0 mV (sigma 12.4) | | missed |
 | Supply current, fast, 10 MHz | at most 2 mA | 1.393 mA | | met |
 | Supply current, slow, 2 MHz | at most 0.5 mA | 0.342 mA | | met |
 | Function at tt, fast (extracted) | at most 20 mV | 2.6 mV | | met |
 | Function, every corner, both ranges (extracted) | at most 20 mV | 2.6 fast, 6.5 slow | 8.6 mV (ss_cold, fast) | met |
-| Power-down current (stretch) | under 2 uA | | 0.200 uA (ff_hot) | met |
+| Power-down current (stretch) | under 2 uA | | 0.201 uA (ff_hot) | met |
 | First-stage stack margin over VDSAT (extracted) | at least 50 mV | 102.5 mV fast | 71.1 mV (ff_hot, fast); 10 values up to 237.2 | met |
 | Plate switch Ron C (schematic) | at most 0.1 ns | 0.040 ns | 0.089 ns (ss_cold) | met |
 | Samples marked valid by READY but more than 1 mV off | 0 | 0 | 6 (ss_cold), 0 elsewhere; the same after 40 clocks of power-down | missed |
 | Step settled within its track phase | 1 | 1 | 1 at every corner | met |
-| FAST changed while running | 0 samples | 1 | 1 ff_hot, 0 ss_cold, ss_hot, ff_cold | missed |
-| Full-scale levels with 4 mismatch samples, slow | at most 20 mV | 24.9 to 32.1 mV | | missed |
+| FAST changed while running | 0 samples | 0 | 0 at every corner | met |
+| Full-scale levels with 4 mismatch samples, slow | at most 20 mV | 24.9 to 32.0 mV | | missed |
 
 Other figures of the same run. The wake bench's common-mode error after
 READY is 23 mV at tt, 31 mV at ss_hot, 26 and 22 mV at ff_cold and ff_hot
-and 63 mV at ss_cold, and 54 to 77 mV on edge 4. The step bench's
+and 62 mV at ss_cold, and 54 to 78 mV on edge 4 (both wake decks). The step bench's
 common-mode error at the end of track is 11 to 58 mV and its hold recovery
-16.2 to 25.2 ns. HD3 sets the SFDR at every corner.
+16.2 to 25.2 ns. HD3 sets the SFDR at every corner. The loop bench gives a
+loop gain T0 of 36.0 to 40.4 dB, a common-mode to differential gain of 0.011
+to 0.027 V/V and CMC at 0.53 to 0.66 V in track and hold.
 
-The CI run of 9793cc8 passed (exit 0) in 34 minutes and 244 CPU minutes,
-with `signoff/righolt_core.toml` signed off (DRC, LVS, extraction, the
-phase margin of 61.7 to 86.1 degrees and the layout fault) and
-`signoff/righolt.toml` open on the listed rows.
+The wake figures at tt and ff_hot read 498.6 and 498.5 ns in the README
+before this run. The circuit is the same; READY rises within 6 ps of the
+end of a hold phase, and the benches now count a sample as ready only if
+READY is high through its whole hold phase (design failures, READY read at
+the edge that moves it). After a change of FAST, READY now waits two clocks
+more, and the range row is met.
+
+The CI run of db58eaa passed (exit 0) in 54 minutes and 391 CPU minutes on
+this machine's 8 cores, with `signoff/righolt_core.toml` signed off (DRC,
+LVS, extraction, the phase margin of 61.7 to 86.1 degrees and the layout
+fault) and `signoff/righolt.toml` open on the listed rows. The same circuit
+took 34 minutes and 244 CPU minutes in the CI run of 9793cc8 on a faster
+host.
 
 The rebiased first stage closes its stack at every corner, so the function
-row is met everywhere and the SFDR is met at every corner but ss_cold. The
-offset is worse than in the drawn circuit before it (sigma 9.14 and 5.70
-mV), because the load pair now runs at a higher gm/I with half the area and
-carries the common-mode path's current as well, and the full-scale row is
-missed with it. The model and the sequencer's bench and flow are not built
-yet. These items and every missed row are listed in `signoff/pending`, and
-the design failures record each attempt.
+row is met everywhere and the SFDR is met at every corner but ss_cold.
+Settling at ss_hot is held by the sink gates' return through Rb, and the
+same coupling gives the common-mode loop its phase lead (design failures,
+Settling at ss_hot). The offset is worse than in the drawn circuit before
+it (sigma 9.14 and 5.70 mV), because the load pair now runs at a higher
+gm/I with half the area and carries the common-mode path's current as well,
+and the full-scale row is missed with it. The model and the sequencer's
+bench and flow are not built yet. These items and every missed row are
+listed in `signoff/pending`, and the design failures record each attempt.
 
 Each bench runs ngspice with one thread. The times below are wall times of
 single runs in the CI run named above (from each run's deck to its last
 output), with eight runs in parallel on eight cores. The sign-off of
-`signoff/righolt.toml` took 29 minutes (1660 s for the rows and 77 s for the planted fault).
+`signoff/righolt.toml` took 47 minutes (2674 s for the rows and 128 s for
+the planted fault).
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| sfdr | 5 | 345 to 414 s | 31 min |
-| offset | 60 | 50 to 74 s | 60 min |
-| wake_restart | 5 | 374 to 395 s | 32 min |
-| loop | 10 | 133 to 222 s | 29 min |
-| wake | 5 | 165 to 240 s | 17 min |
-| func | 10 | 73 to 96 s | 14 min |
-| range | 5 | 160 to 188 s | 14 min |
-| step | 5 | 109 to 127 s | 10 min |
-| supply | 2 | 104 to 114 s | 4 min |
-| fullscale | 4 | 44 to 57 s | 3 min |
-| pd | 1 | 31 s | 1 min |
+| offset | 60 | 81 to 109 s | 93 min |
+| sfdr | 5 | 671 to 846 s | 61 min |
+| wake_restart | 5 | 534 to 657 s | 49 min |
+| loop | 10 | 197 to 297 s | 42 min |
+| wake | 5 | 316 to 382 s | 28 min |
+| func | 10 | 123 to 164 s | 23 min |
+| range | 5 | 230 to 308 s | 22 min |
+| step | 5 | 215 to 241 s | 19 min |
+| supply | 2 | 173 to 174 s | 6 min |
+| fullscale | 4 | 68 to 102 s | 6 min |
+| pd | 1 | 54 s | 1 min |
 
 The stack and switch benches are DC runs of a few seconds each.
 
