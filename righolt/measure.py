@@ -40,21 +40,26 @@ def held_samples(t, cap, hold, ready, vdd, ind=None):
         if ind is not None and len(before):
             level = float(np.interp(before[-1], t, ind))
         value = float(np.interp(fall + HOLD_OFFSET, t, cap))
-        samples.append(Sample(float(fall), value, ready_throughout(t, ready, before, fall, half), level))
+        start = before[-1] if len(before) else None
+        samples.append(Sample(float(fall), value, ready_throughout(t, ready, start, fall, half), level))
     return samples
 
 
-def ready_throughout(t, ready, rises_before, fall, half):
+def ready_throughout(t, ready, start, fall, half):
     # a sample is marked ready only if READY stays high through its whole
     # hold phase, as a converter reading READY during hold would see it.
     # READY moves on the clock edge that ends a hold phase, picoseconds from
     # HOLD's fall, so a reading at the fall alone would depend on that race
-    if len(rises_before) == 0:
+    if start is None:
         return bool(np.interp(fall, t, ready) > half)
-    start = rises_before[-1]
-    inside = (t > start) & (t < fall)
-    levels = np.concatenate([np.interp([start, fall], t, ready), np.asarray(ready)[inside]])
-    return bool(levels.min() > half)
+    return bool(span(t, ready, start, fall)[1].min() > half)
+
+
+def span(t, x, t0, t1):
+    # x from t0 to t1: both ends interpolated and every point between
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate([[t0], t[inside], [t1]])
+    return times, np.interp(times, t, x)
 
 
 def ready_values(samples):
@@ -121,9 +126,8 @@ def harmonic_dbc(samples, order, bin=None):
 
 
 def settle_ns(t, outd, t0, t1, held, tolerance=TOLERANCE):
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate([[t0], t[inside], [t1]])
-    error = np.interp(times, t, outd) - held
+    times, out = span(t, outd, t0, t1)
+    error = out - held
     outside = np.flatnonzero(np.abs(error) > tolerance)
     if len(outside) == 0:
         return 0.0, True
