@@ -52,9 +52,10 @@ gates and raises READY after power-down.
 Figures marked extracted come from the drawn first stage (righolt_stage1's
 extracted netlist) with every other block as a schematic; every bench of
 the sign-off takes it. The figures come from the sign-off run in CI of
-commit db58eaa (`.ci/run` on a clean clone, 2026-12-25); the commit after
-it changes only this file, documents under doc/ and the reasons in
-`signoff/pending`. The worst value is over the five corners (tt,
+commit db58eaa (`.ci/run` on a clean clone, 2026-12-25). The CI run of
+950a1e8, which adds one shared helper to the held-sample code and changes
+only text otherwise, gave every figure of the report the same (60 minutes,
+427 CPU minutes on this machine). The worst value is over the five corners (tt,
 ss_cold, ss_hot, ff_cold, ff_hot) and both ranges where the row asks for
 them.
 
