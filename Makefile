@@ -64,8 +64,8 @@ build/rtl/righolt_seq.v: rtl/righolt_seq.sv rtl/synth.tcl
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 
-build/rtl/righolt_seq.spice: build/rtl/righolt_seq.v scripts/seq_spice.py
-	python3 scripts/seq_spice.py $< $@
+build/rtl/righolt_seq.spice: build/rtl/righolt_seq.v rtl/spice.tcl
+	TMPDIR=/tmp yosys -q -l build/rtl/spice.log -c rtl/spice.tcl
 
 # rerun on every call, because a fault patches the script in a copy
 layout:
@@ -86,3 +86,12 @@ $(VENV)/.installed: requirements.txt
 
 clean:
 	rm -rf build
+
+# the sequencer's testbench and reset test, and its OpenROAD flow, through signoff
+.PHONY: seq-bench seq-flow
+
+seq-bench: setup rtl
+	signoff sim signoff/righolt.toml seq_bench -j 1 --out build/seq_bench
+
+seq-flow: setup
+	signoff sim signoff/righolt.toml seq_flow -j 1 --out build/seq_flow

@@ -154,6 +154,8 @@ pinned Python packages into `build/venv` by itself.
 | `make layout` | draws righolt_stage1 with Magic into `build/layout/righolt_stage1.gds` |
 | `make layout-png` | draws the layout picture with KLayout (needs `PYTHON_EXE` or a python3 with the klayout module) |
 | `make crossings` | each block's shortest bench (stack, switch, loop, func, pd) at the crossings of the specification's ranges, outside CI, into `build/crossings/` |
+| `make seq-bench` | the sequencer's self-checking testbench and reset test in Icarus, on the RTL and on the mapped cells |
+| `make seq-flow` | the sequencer through the stock OpenROAD flow in a folder under `/tmp`, timed at the slow and fast corners |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
@@ -163,9 +165,9 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and the top `righolt.spice` |
 | `layout/` | the Magic Tcl script that draws righolt_stage1, and the picture script |
-| `rtl/` | the wake-up sequencer in SystemVerilog and its Yosys script |
-| `scripts/` | the generator of the sequencer's transistor netlist |
-| `benches/` | ngspice decks, one per bench, and the bench fixture |
+| `rtl/` | the wake-up sequencer in SystemVerilog, its Yosys scripts and its OpenROAD flow configuration |
+| `scripts/` | the generator of the crossings' scratch configuration |
+| `benches/` | ngspice decks, one per bench, the bench fixture, and the sequencer's Icarus testbenches |
 | `righolt/` | measurement code that the benches' post steps call |
 | `signoff/` | the sign-off configuration, its locked limits and the open list |
 | `doc/` | design review, design failures, changes to the plan, layout and crossings notes |
