@@ -833,3 +833,25 @@ waveforms every figure of the wake, wake_restart, range and sfdr benches is
 unchanged (the first ready sample at tt and ff_hot is the one at 1800.6 ns,
 edge 6 of the plan), and a unit test puts READY 6 ps on either side of the
 fall and in the middle of a hold phase.
+
+Sequencer netlist, reset test and flow figures
+----------------------------------------------
+
+Three failures met while building the sequencer's testbench, flow and
+netlist. None changed the RTL.
+
+1. Yosys's ``write_spice`` wrote the sequencer's cells without a
+   ``.SUBCKT`` line, as a top-level deck, because ``hierarchy -top`` had
+   marked the module as the top. ``rtl/spice.tcl`` now clears the top mark
+   before writing. It also fails on any ``_NC`` node, because an open cell
+   pin is written without a warning.
+2. The reset test gave four unknown outputs on the RTL at power-up and
+   none on the mapped cells. PD held 1 from time zero gives the RTL's
+   ``always_ff @(posedge clkq or posedge pd)`` no edge, so no register was
+   cleared, where the cells' reset acts on the level. The test now raises
+   PD from unknown 1 ns after the start, as PD does while VDD ramps.
+3. The first timing script printed a setup and hold slack of 0.0000 ns at
+   both corners, because ``sta::worst_slack_cmd`` returns seconds. The
+   script now uses ``worst_slack -max`` and ``-min``, which return
+   nanoseconds, and ``righolt.seq_flow`` fails on a missing or infinite
+   slack.

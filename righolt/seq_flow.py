@@ -91,9 +91,6 @@ def flow(work, cores):
         raise Failure("FLOW_HOME does not name the OpenROAD flow")
     if not pdk_root:
         raise Failure("PDK_ROOT is not set")
-    for tool in TOOLS:
-        if shutil.which(tool) is None:
-            raise Failure(f"missing tool: {tool}")
     for corner, name in LIBERTY.items():
         require(Path(pdk_root, "sky130A/libs.ref/sky130_fd_sc_hd/lib", name))
 
@@ -133,6 +130,11 @@ def main(argv=None):
     parser.add_argument("--work", help="flow folder outside the project (default: a new one under /tmp)")
     parser.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES") or os.cpu_count() or 1))
     args = parser.parse_args(argv)
+
+    for tool in TOOLS:
+        if shutil.which(tool) is None:
+            print(f"seq_flow: error: missing tool: {tool}", file=sys.stderr)
+            return 1
 
     work = Path(args.work) if args.work else Path(tempfile.mkdtemp(prefix="righolt_seq_flow_"))
     work = work.resolve()
