@@ -137,6 +137,17 @@ mapped cells (``failures = 5764``). The benches are logic simulations with
 unit delays, so they do not show races between cells inside one clock
 edge.
 
+One such race was read off the mapped netlist. At the rerun edge after a
+range change, READY is held low by FAST differing from ``fast_stored``,
+and that term falls one flip-flop and one XOR delay after the edge, while
+the count term that takes over rises through ``changed`` or ``phase[5]``
+and one more gate. If the first were faster, READY would pulse for about
+a gate delay. The range bench's transistor waveforms (CI run of db58eaa,
+extracted core, the earlier netlist writer with the same cells and nets)
+show no such pulse: between the fall of READY at each FAST change and its
+intended rise, READY stays below 34 mV at every corner, and the largest
+bump at a rerun edge is 14 mV at tt.
+
 Flow
 ----
 
