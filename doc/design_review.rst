@@ -90,10 +90,11 @@ Findings
      - The sequencer synchronises FAST and reruns the sequence; READY also
        drops combinationally while the FAST pin differs from the value of
        the last sequence.
-     - sequencer bench (not built); range-change run (not built)
-     - Open. Checked only in scratch runs: an Icarus simulation of the RTL
-       and an ngspice run of the mapped netlist at tt, where READY fell
-       0.17 ns after FAST.
+     - seq_bench (sequencer_bench); range (range_change)
+     - Closed. The sequencer bench changes FAST before, during and after
+       the sequence on the RTL and the mapped cells with 0 failures, and
+       the range bench gives 0 bad samples at every corner (CI run of
+       db58eaa, extracted core).
    * - R7
      - Headroom at ss_cold, 1.7 V.
      - serious
@@ -151,9 +152,9 @@ Findings
      - serious
      - READY is forced low while the FAST pin differs from the value of the
        last completed sequence.
-     - sequencer bench (not built)
-     - Fixed in the RTL and seen in the scratch runs of R6. Not yet covered
-       by a committed bench.
+     - seq_bench (sequencer_bench)
+     - Closed. READY drops at the FAST change in every case of the
+       sequencer bench (0 failures, run of 64d7171).
    * - S5
      - HOLD fell after PHINO, so the next stage could still be connected when
        tracking resumed.
@@ -293,9 +294,11 @@ sign-off run listed in the README.
    * - D5
      - The sequencer's SPICE came from a hand-written parser.
      - moderate
-     - Not changed yet; it belongs with the sequencer's bench and flow.
+     - Replaced by Yosys's write_spice with the kit cells' port order
+       (``rtl/spice.tcl``).
      - every deck that includes the sequencer
-     - Open.
+     - Closed. Same cells, nets and ports as before; the function bench at
+       tt gives 2.617 mV fast and 6.469 mV slow with it (run of 64d7171).
    * - V1
      - Hold recovery and two-pole settling did not fit the hold phase.
      - serious
@@ -346,8 +349,9 @@ sign-off run listed in the README.
      - FAST reaches the bias before the synchroniser.
      - moderate, already handled
      - READY is forced low while the pin differs from the last sequence.
-     - range
-     - The range bench's row is on the pending list.
+     - range; seq_bench
+     - Closed. range_change 0 at every corner (CI run of db58eaa) and 0
+       failures in the sequencer bench.
    * - D6
      - Raising the common-mode sense ratio from 0.10 to 0.25 raised the
        common-mode loop gain in every state; at ff_hot in the slow range
