@@ -86,3 +86,35 @@ $(VENV)/.installed: requirements.txt
 
 clean:
 	rm -rf build
+
+# the datasheet, from the last sign-off run (RUN= names another) and the
+# datasheet's own droop and loop-gain runs; MODEL_CMD=none marks the model's
+# section as not built instead of failing
+RUN ?= build/signoff/righolt
+MODEL_CMD ?= python3 -m righolt.model
+SHEET := build/datasheet
+SHEET_RUNS := $(foreach run,tt_fast ss_cold_fast ss_hot_fast ff_cold_fast ff_hot_fast tt_slow,$(SHEET)/droop/$(run)/checkout.txt) \
+    $(foreach run,tt_fast tt_slow,$(SHEET)/loop/$(run)/checkout.txt)
+SHEET_COMMAND := make datasheet$(if $(filter-out build/signoff/righolt,$(RUN)), RUN=$(RUN))$(if $(filter none,$(MODEL_CMD)), MODEL_CMD=none)
+
+.PHONY: datasheet
+datasheet: | setup
+	@test -f $(RUN)/report.json || { echo "datasheet: no sign-off run in $(RUN); run make test first, or give RUN=folder"; exit 1; }
+	$(MAKE) --no-print-directory $(SHEET_RUNS)
+	python3 scripts/datasheet.py --run $(RUN) --droop $(SHEET)/droop --loop $(SHEET)/loop \
+	    --model "$(MODEL_CMD)" --command "$(SHEET_COMMAND)"
+
+$(SHEET)/benches.toml: scripts/sheet_benches.py benches/loop.sp
+	python3 scripts/sheet_benches.py $(SHEET)
+
+# the stamp names the checkout that a run simulated; it is taken before the
+# run and moved into place only when the run has passed
+$(SHEET)/%/checkout.txt: $(SHEET)/benches.toml build/rtl/righolt_seq.spice signoff/righolt.toml \
+        $(wildcard circuits/*.spice benches/*.sp benches/*.spice) | setup layout
+	rm -rf $(@D) && mkdir -p $(SHEET)/stamps
+	{ git rev-parse HEAD; git status --porcelain -- circuits benches rtl layout signoff scripts/sheet_benches.py; } \
+	    > $(SHEET)/stamps/$(subst /,.,$*)
+	signoff sim $(SHEET)/benches.toml $(if $(filter droop/%,$*),droop,loop_ac) -j 1 \
+	    --corner $(patsubst %_fast,%,$(patsubst %_slow,%,$(notdir $*))) \
+	    --at fast=$(if $(filter %_fast,$*),1,0) --out $(@D)
+	mv $(SHEET)/stamps/$(subst /,.,$*) $@
