@@ -9,8 +9,10 @@
 
 * ngspice's default gmin of 1e-12 S across every junction outweighs the
 * pseudo-resistors (about 1e-14 S near zero bias) and would set the drift
-* itself; at 1e-15 S the figures at tt are within 10% of those at 1e-18 S
-.option gmin=1e-15
+* itself; at 1e-15 S the figures at tt are within 10% of those at 1e-18 S.
+* Gear integration, because with this gmin the trapezoidal rule stalled in
+* a sequencer cell during the wake-up at ff_cold
+.option gmin=1e-15 method=gear
 
 Vdd VDD 0 {vdd}
 * CLK stays high after the last pulse, so the loop tracks from then on and

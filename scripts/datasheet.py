@@ -20,6 +20,8 @@ CLOCK_HZ = {"fast": 10e6, "slow": 2e6}
 RECORD = 64
 BIN = 7
 DROOP_TIMES = ["1ms", "1s", "1000s"]
+VCM = 0.9
+CM_LOST = 0.1
 
 
 class Failure(Exception):
@@ -110,7 +112,7 @@ def margin(value, low=None, high=None):
 def worst(values, low=None, high=None):
     if not values:
         raise Failure("no values to pick the worst from")
-    return min(values, key=lambda value: margin(value, low, high))
+    return min(values, key=lambda entry: margin(entry["value"], low, high))
 
 
 def limit_text(row):
@@ -278,7 +280,7 @@ def summary_table(results):
         sources = sorted(set(line["source"] for line in result["lines"]))
         lines.append(
             f"| {row['about']} | {limit_text(row)} | {number(result['worst']['value'])}{unit_of(row)} "
-            f"| {where_text(result['worst']['where'])} | {signed(result['margin'])} | {status(result)} "
+            f"| {where_text(result['worst']['where'])} | {signed(result['margin'])}{unit_of(row)} | {status(result)} "
             f"| {'; '.join(sources)} |"
         )
     return lines
@@ -295,7 +297,7 @@ def corner_table(results):
             figure = ", ".join(number(value) for value in line["values"]) + unit_of(row)
             lines.append(
                 f"| {row['name']} | {where_text(line['where'])} | {figure} | {limit_text(row)} "
-                f"| {signed(line['margin'])} | {line_status(line, row)} | {line['source']} |"
+                f"| {signed(line['margin'])}{unit_of(row)} | {line_status(line, row)} | {line['source']} |"
             )
     return lines
 
@@ -425,7 +427,7 @@ def scratch_runs(folder, bench):
 
 def droop_lines(runs):
     lines = [
-        "| Corner | Range | Held level | Within 0.1% for | Drift after 1 ms | 1 s | 1000 s | Common mode after 1000 s |",
+        "| Corner | Range | Held level | Within 0.1% for | Drift after 1 ms | 1 s | 1000 s | Output common mode after 1000 s |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for run in runs:
@@ -433,9 +435,30 @@ def droop_lines(runs):
         drifts = " | ".join(f"{signed(single(run, f'drift_mv_{time}'))} mV" for time in DROOP_TIMES)
         lines.append(
             f"| {corner} | {bench_range} | {single(run, 'held_v'):.4f} V | {duration(single(run, 'droop_s'))} "
-            f"| {drifts} | {signed(single(run, 'cm_drift_mv_1000s'))} mV |"
+            f"| {drifts} | {final_cm(run):.3f} V |"
         )
     return lines
+
+
+def final_cm(run):
+    return single(run, "held_cm_v") + single(run, "cm_drift_mv_1000s") / 1e3
+
+
+def droop_summary(runs):
+    shortest = min(runs, key=lambda run: single(run, "droop_s"))
+    text = (
+        f"A held level stays within 0.1% for {duration(single(shortest, 'droop_s'))} at "
+        f"{', '.join(corner_range(shortest['name']))} range, the shortest of these runs."
+    )
+    lost = [run for run in runs if abs(final_cm(run) - VCM) > CM_LOST]
+    if lost:
+        names = ", ".join(" ".join(corner_range(run["name"])) for run in lost)
+        text += (
+            f" In the {'run' if len(lost) == 1 else 'runs'} at {names} the output common mode ends more than "
+            f"{CM_LOST * 1e3:.0f} mV from VCM, so the IP has left its operating point by 1000 s. "
+            "An input must not be held constant for longer than the time within 0.1%."
+        )
+    return text
 
 
 def corner_range(name):
@@ -623,6 +646,8 @@ def build(args):
         f"through `signoff sim` on a scratch configuration, with {runs_source(droops)}.",
         "",
         *droop_lines(droops),
+        "",
+        droop_summary(droops),
         "",
         f"![Drift of the held level]({droop})",
         "",

@@ -107,7 +107,7 @@ class Plots:
         held = later[0].value
         settle = self.value("settling", "tt")
 
-        start, stop = t0 - 20e-9, falls[0] + 20e-9
+        start, stop = t0 - 20e-9, falls[0]
         inside = (t >= start) & (t <= stop)
         time_ns = (t[inside] - t0) * 1e9
         figure, axes = self.figure(2, 4.2)

@@ -1,0 +1,2 @@
+* The cells of bench switch
+* sky130_fd_sc_hd__inv_2

@@ -59,6 +59,8 @@ only text otherwise, gave every figure of the report the same (60 minutes,
 ss_cold, ss_hot, ff_cold, ff_hot) and both ranges where the row asks for
 them.
 
+The datasheet (`doc/datasheet.md`, `make datasheet`) gives every corner and range with its margin.
+
 | Row | Limit | tt | Worst and other corners | Status |
 |---|---|---|---|---|
 | SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 63.2 dBc | 56.8 dBc (ss_cold); 61.9 ss_hot, 63.4 ff_cold, 64.8 ff_hot | missed |
