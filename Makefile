@@ -93,7 +93,9 @@ clean:
 RUN ?= build/signoff/righolt
 MODEL_CMD ?= python3 -m righolt.model
 SHEET := build/datasheet
-SHEET_RUNS := $(foreach run,tt_fast ss_cold_fast ss_hot_fast ff_cold_fast ff_hot_fast tt_slow,$(SHEET)/droop/$(run)/checkout.txt) \
+# ff_cold is left out: ngspice's smallest step is 1e-11 of the droop deck's
+# 1 s largest step, and the sequencer's release needs less than that there
+SHEET_RUNS := $(foreach run,tt_fast ss_cold_fast ss_hot_fast ff_hot_fast tt_slow,$(SHEET)/droop/$(run)/checkout.txt) \
     $(foreach run,tt_fast tt_slow,$(SHEET)/loop/$(run)/checkout.txt)
 SHEET_COMMAND := make datasheet$(if $(filter-out build/signoff/righolt,$(RUN)), RUN=$(RUN))$(if $(filter none,$(MODEL_CMD)), MODEL_CMD=none)
 
@@ -112,7 +114,7 @@ $(SHEET)/benches.toml: scripts/sheet_benches.py benches/loop.sp
 $(SHEET)/%/checkout.txt: $(SHEET)/benches.toml build/rtl/righolt_seq.spice signoff/righolt.toml \
         $(wildcard circuits/*.spice benches/*.sp benches/*.spice) | setup layout
 	rm -rf $(@D) && mkdir -p $(SHEET)/stamps
-	{ git rev-parse HEAD; git status --porcelain -- circuits benches rtl layout signoff scripts/sheet_benches.py; } \
+	{ git rev-parse HEAD; git status --porcelain -- circuits benches rtl layout signoff/*.toml scripts/sheet_benches.py; } \
 	    > $(SHEET)/stamps/$(subst /,.,$*)
 	signoff sim $(SHEET)/benches.toml $(if $(filter droop/%,$*),droop,loop_ac) -j 1 \
 	    --corner $(patsubst %_fast,%,$(patsubst %_slow,%,$(notdir $*))) \
