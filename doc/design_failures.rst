@@ -833,3 +833,32 @@ waveforms every figure of the wake, wake_restart, range and sfdr benches is
 unchanged (the first ready sample at tt and ff_hot is the one at 1800.6 ns,
 edge 6 of the plan), and a unit test puts READY 6 ps on either side of the
 fall and in the middle of a hold phase.
+
+Held levels at DC
+-----------------
+
+The droop bench (``benches/droop.sp``, run by ``make datasheet`` outside CI
+on the extracted core) wakes the IP with +0.8 V differential at the input,
+stops CLK high after 20 clocks and runs on to 1000 s, so the floating gates
+settle wherever the pseudo-resistors and the leakage of their switches put
+them. The tracked level stays within 0.1% for 10.3 s at tt, 7.1 s at
+ss_cold, 49 ms at ss_hot and 31 ms at ff_hot (fast range). After 1000 s the
+differential output has moved by +70 mV at tt, +43 mV at ss_hot and
++219 mV at ff_hot, and the output common mode by -83, -73 and -179 mV. At
+ss_cold the outputs jump between 10 and 20 s (to 1.07 V differential at a
+common mode of 0.57 V) and both fall to VSS by 50 s and stay there, so the
+IP leaves its operating point. The cause is not isolated. The gates'
+differential signal decays as they leave the capacitive division (at tt
+from 0.234 V to 0.09 V after 100 s), and the common mode moves first.
+No fix is made; the datasheet states the figures, and the row dc_hold is on
+the open list (design review F6 and S1).
+
+The figures depend on the simulator's settings. With the default gmin of
+1e-12 S, which ngspice puts across every junction and which outweighs the
+pseudo-resistors (about 1e-14 S near zero bias), the level at tt left 0.1%
+within about 30 ms. A drift of 1 mV came at 10.2 s with 1e-15 S and at
+11.2 s with 1e-18 S (trapezoidal rule), so the bench uses 1e-15 S. With the
+trapezoidal rule the time within 0.1% at ss_cold was 3.9 s against 7.1 s
+with Gear, and at ff_hot 30 ms against 31 ms. At ff_cold both methods stop
+in a sequencer cell near the release, because ngspice's smallest step is
+1e-11 of the deck's 1 s largest step, so ff_cold has no figure yet.

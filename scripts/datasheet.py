@@ -461,6 +461,14 @@ def droop_summary(runs):
     return text
 
 
+def missing_corners(runs, corners):
+    done = set(corner_range(run["name"])[0] for run in runs)
+    missing = [corner for corner in corners if corner not in done]
+    if not missing:
+        return ""
+    return f" No droop run was made at {', '.join(missing)}."
+
+
 def corner_range(name):
     match = re.fullmatch(r"(\w+?)_fast_([01])(\.0)?", name)
     if not match:
@@ -646,7 +654,7 @@ def build(args):
         "",
         *droop_lines(droops),
         "",
-        droop_summary(droops),
+        droop_summary(droops) + missing_corners(droops, corners),
         "",
         f"![Drift of the held level]({droop})",
         "",

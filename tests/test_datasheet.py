@@ -237,3 +237,9 @@ def test_printed_figures_read_meas_and_echo_lines(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("droop_s             =  6.187100e+00\nheld_v = 0.79747\nDoing analysis at TEMP = 27\n")
     assert datasheet.printed_figures(log) == {"droop_s": [6.1871], "held_v": [0.79747]}
+
+
+def test_corners_without_a_droop_run_are_named():
+    runs = [droop_run("tt_fast_1.0", 6.2, -85.0), droop_run("tt_fast_0.0", 6.0, -80.0)]
+    assert datasheet.missing_corners(runs, ["tt", "ff_cold"]) == " No droop run was made at ff_cold."
+    assert datasheet.missing_corners(runs, ["tt"]) == ""
