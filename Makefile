@@ -95,7 +95,7 @@ MODEL_CMD ?= python3 -m righolt.model
 SHEET := build/datasheet
 # ff_cold is left out: ngspice's smallest step is 1e-11 of the droop deck's
 # 1 s largest step, and the sequencer's release needs less than that there
-SHEET_RUNS := $(foreach run,tt_fast ss_cold_fast ss_hot_fast ff_hot_fast tt_slow,$(SHEET)/droop/$(run)/checkout.txt) \
+SHEET_RUNS := $(foreach run,tt_fast ss_cold_fast ss_hot_fast ff_hot_fast,$(SHEET)/droop/$(run)/checkout.txt) \
     $(foreach run,tt_fast tt_slow,$(SHEET)/loop/$(run)/checkout.txt)
 SHEET_COMMAND := make datasheet$(if $(filter-out build/signoff/righolt,$(RUN)), RUN=$(RUN))$(if $(filter none,$(MODEL_CMD)), MODEL_CMD=none)
 

@@ -452,10 +452,11 @@ def droop_summary(runs):
     )
     lost = [run for run in runs if abs(final_cm(run) - VCM) > CM_LOST]
     if lost:
-        names = ", ".join(" ".join(corner_range(run["name"])) for run in lost)
+        names = [" ".join(corner_range(run["name"])) for run in lost]
+        names = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
         text += (
             f" In the {'run' if len(lost) == 1 else 'runs'} at {names} the output common mode ends more than "
-            f"{CM_LOST * 1e3:.0f} mV from VCM, so the IP has left its operating point by 1000 s. "
+            f"{CM_LOST * 1e3:.0f} mV from VCM after 1000 s. "
             "An input must not be held constant for longer than the time within 0.1%."
         )
     return text
