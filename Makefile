@@ -95,6 +95,8 @@ MODEL_CMD ?= python3 -m righolt.model
 SHEET := build/datasheet
 # ff_cold is left out: ngspice's smallest step is 1e-11 of the droop deck's
 # 1 s largest step, and the sequencer's release needs less than that there
+# the slow range is left out too: its output common mode is still 0.1 V off
+# at the deck's 10 us reference, so the time within 0.1% is its settling
 SHEET_RUNS := $(foreach run,tt_fast ss_cold_fast ss_hot_fast ff_hot_fast,$(SHEET)/droop/$(run)/checkout.txt) \
     $(foreach run,tt_fast tt_slow,$(SHEET)/loop/$(run)/checkout.txt)
 SHEET_COMMAND := make datasheet$(if $(filter-out build/signoff/righolt,$(RUN)), RUN=$(RUN))$(if $(filter none,$(MODEL_CMD)), MODEL_CMD=none)
