@@ -95,3 +95,39 @@ seq-bench: setup rtl
 
 seq-flow: setup
 	signoff sim signoff/righolt.toml seq_flow -j 1 --out build/seq_flow
+
+# the datasheet, from the last sign-off run (RUN= names another) and the
+# datasheet's own droop and loop-gain runs; MODEL_CMD=none marks the model's
+# section as not built instead of failing
+RUN ?= build/signoff/righolt
+MODEL_CMD ?= python3 -m righolt.model
+SHEET := build/datasheet
+# ff_cold is left out: ngspice's smallest step is 1e-11 of the droop deck's
+# 1 s largest step, and the sequencer's release needs less than that there
+# the slow range is left out too: its output common mode is still 0.1 V off
+# at the deck's 10 us reference, so the time within 0.1% is its settling
+SHEET_RUNS := $(foreach run,tt_fast ss_cold_fast ss_hot_fast ff_hot_fast,$(SHEET)/droop/$(run)/checkout.txt) \
+    $(foreach run,tt_fast tt_slow,$(SHEET)/loop/$(run)/checkout.txt)
+SHEET_COMMAND := make datasheet$(if $(filter-out build/signoff/righolt,$(RUN)), RUN=$(RUN))$(if $(filter none,$(MODEL_CMD)), MODEL_CMD=none)
+
+.PHONY: datasheet
+datasheet: | setup
+	@test -f $(RUN)/report.json || { echo "datasheet: no sign-off run in $(RUN); run make test first, or give RUN=folder"; exit 1; }
+	$(MAKE) --no-print-directory $(SHEET_RUNS)
+	python3 scripts/datasheet.py --run $(RUN) --droop $(SHEET)/droop --loop $(SHEET)/loop \
+	    --model "$(MODEL_CMD)" --command "$(SHEET_COMMAND)"
+
+$(SHEET)/benches.toml: scripts/sheet_benches.py benches/loop.sp
+	python3 scripts/sheet_benches.py $(SHEET)
+
+# the stamp names the checkout that a run simulated; it is taken before the
+# run and moved into place only when the run has passed
+$(SHEET)/%/checkout.txt: $(SHEET)/benches.toml build/rtl/righolt_seq.spice signoff/righolt.toml \
+        $(wildcard circuits/*.spice benches/*.sp benches/*.spice) | setup layout
+	rm -rf $(@D) && mkdir -p $(SHEET)/stamps
+	{ git rev-parse HEAD; git status --porcelain -- circuits benches rtl layout signoff/*.toml scripts/sheet_benches.py; } \
+	    > $(SHEET)/stamps/$(subst /,.,$*)
+	signoff sim $(SHEET)/benches.toml $(if $(filter droop/%,$*),droop,loop_ac) -j 1 \
+	    --corner $(patsubst %_fast,%,$(patsubst %_slow,%,$(notdir $*))) \
+	    --at fast=$(if $(filter %_fast,$*),1,0) --out $(@D)
+	mv $(SHEET)/stamps/$(subst /,.,$*) $@

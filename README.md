@@ -59,6 +59,8 @@ only text otherwise, gave every figure of the report the same (60 minutes,
 ss_cold, ss_hot, ff_cold, ff_hot) and both ranges where the row asks for
 them.
 
+The datasheet (`doc/datasheet.md`, `make datasheet`) gives every corner and range with its margin.
+
 | Row | Limit | tt | Worst and other corners | Status |
 |---|---|---|---|---|
 | SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 63.2 dBc | 56.8 dBc (ss_cold); 61.9 ss_hot, 63.4 ff_cold, 64.8 ff_hot | missed |
@@ -156,6 +158,7 @@ pinned Python packages into `build/venv` by itself.
 | `make crossings` | each block's shortest bench (stack, switch, loop, func, pd) at the crossings of the specification's ranges, outside CI, into `build/crossings/` |
 | `make seq-bench` | the sequencer's self-checking testbench and reset test in Icarus, on the RTL and on the mapped cells |
 | `make seq-flow` | the sequencer through the stock OpenROAD flow in a folder under `/tmp`, timed at the slow and fast corners |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run (`RUN=` names another), the model and its own droop and loop-gain runs, outside CI |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
@@ -166,7 +169,7 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 | `circuits/` | one SPICE subcircuit per block, and the top `righolt.spice` |
 | `layout/` | the Magic Tcl script that draws righolt_stage1, and the picture script |
 | `rtl/` | the wake-up sequencer in SystemVerilog, its Yosys scripts and its OpenROAD flow configuration |
-| `scripts/` | the generator of the crossings' scratch configuration |
+| `scripts/` | the generators of the crossings' and the datasheet's scratch configurations, and the datasheet generator |
 | `benches/` | ngspice decks, one per bench, the bench fixture, and the sequencer's Icarus testbenches |
 | `righolt/` | measurement code that the benches' post steps call |
 | `signoff/` | the sign-off configuration, its locked limits and the open list |
