@@ -86,3 +86,23 @@ $(VENV)/.installed: requirements.txt
 
 clean:
 	rm -rf build
+
+# block characterisation at every corner and range from a scratch
+# configuration, collected into the committed model table; make -j2 model
+# runs two corners at once
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+MODEL_RUNS := $(foreach corner,$(MODEL_CORNERS),$(foreach range,fast slow,build/model/$(corner).$(range)/done))
+
+.PHONY: model
+model: $(MODEL_RUNS)
+	python3 -m righolt.characterise collect build/model righolt/model_table.toml
+
+build/model.toml: righolt/characterise.py righolt/model.py | setup
+	mkdir -p build
+	python3 -m righolt.characterise config $@
+
+build/model/%/done: build/model.toml build/rtl/righolt_seq.spice signoff/righolt.toml \
+        $(wildcard circuits/*.spice benches/*.sp benches/*.spice righolt/*.py) | setup layout
+	signoff sim build/model.toml parameters_$(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) -j 1 \
+	    --out build/model/$*
+	touch $@

@@ -1,0 +1,3 @@
+[tt.fast]
+k_in = 0.29
+k_fb = 0.28
