@@ -462,7 +462,7 @@ def bench(args):
     figures = model.TrackAndHold(parameters, "fast").figures()
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
-    print("noise_uv is an estimate from .noise of the tracking loop, since ngspice has no periodic noise analysis")
+    print(model.NOTE)
     if record:
         transistor = record_sfdr(folder, *record, vdd)
         print(f"transistor_sfdr_dbc = {transistor:.3f}")
