@@ -833,3 +833,24 @@ waveforms every figure of the wake, wake_restart, range and sfdr benches is
 unchanged (the first ready sample at tt and ff_hot is the one at 1800.6 ns,
 edge 6 of the plan), and a unit test puts READY 6 ps on either side of the
 fall and in the middle of a hold phase.
+
+Model without the hold phase
+----------------------------
+
+The first model sampled the tracking loop where PHI falls and added a
+pedestal taken from settled DC levels. Built from the block decks of the
+extracted core at tt, it gave 67.8 dBc against the transistors' 63.2 dBc
+(CI run of db58eaa), 4.6 dB apart, with HD3 setting both. A scratch
+transient of the characterisation's own loop circuit at tt with the sfdr
+bench's sine gave 62.7 dBc on the next stage's capacitors but 67.1 dBc on
+the output read where PHI falls, so the missing distortion arises in the
+hold phase. At the sine's largest slope the output rose 3.7 mV after the
+track switches opened: the Miller current stops, and the output stage,
+with the next stage's capacitor arriving at the previous sample, settles to
+its own balance, which moves with the slope and the level. A staircase of
+settled levels showed only 37 uV of such error, because a settled loop
+carries no Miller current. The hold deck now drives a triangle at the
+sine's largest slope and at half of it, and the model adds a held step fitted
+against the output's slope and level (Behavioural model, Equations). The
+model gave 62.7 dBc at tt in the model bench run on c4faf30 against the
+transistors' 63.2 dBc.

@@ -165,3 +165,35 @@ def test_committed_table_covers_every_corner_and_range():
     for corner in characterise.CORNERS:
         for range_name in characterise.RANGES:
             model.lookup(table, corner, range_name)
+
+
+def test_held_samples_of_a_known_ramp():
+    # tracks a 2 V/us ramp while PHI is high; the next stage's capacitor holds
+    # what the output reached, plus 1 mV
+    tclk, vdd = 100e-9, 1.8
+    t = np.arange(0, 3 * tclk, 0.1e-9)
+    phase = t % tclk
+    phi = np.where(phase < 49e-9, vdd, 0.0)
+    hold = np.where((phase > 51e-9) & (phase < 99e-9), vdd, 0.0)
+    ramp = 2e6 * t
+    ends = np.floor(t / tclk) * tclk + 49e-9
+    out = np.where(phi > 0, ramp, 2e6 * ends)
+    cap = np.where(phase > 51e-9, 2e6 * ends + 1e-3, 0.0)
+    table = {"time": t, "phi": phi, "hold": hold, "cap": cap, "out": out}
+    tracked, slopes, held, track_ns = characterise.held_samples(table, vdd, 3)
+    assert tracked == pytest.approx([0.098, 0.298, 0.498], abs=1e-3)
+    assert slopes == pytest.approx([2.0, 2.0, 2.0], rel=0.02)
+    assert np.array(held) - np.array(tracked) == pytest.approx([1e-3] * 3, abs=2e-4)
+    assert track_ns == pytest.approx(49.0, abs=0.2)
+
+
+def test_wrong_number_of_track_phases_fails():
+    t = np.linspace(0, 1e-6, 101)
+    table = {"time": t, "phi": np.zeros_like(t), "hold": np.zeros_like(t), "cap": t, "out": t}
+    with pytest.raises(characterise.Failure, match="track phases"):
+        characterise.held_samples(table, 1.8, 32)
+
+
+def test_missing_simulation_output_fails(tmp_path):
+    with pytest.raises(characterise.Failure, match="cannot read"):
+        characterise.read_columns(str(tmp_path / "absent.dat"))

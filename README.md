@@ -154,6 +154,7 @@ pinned Python packages into `build/venv` by itself.
 | `make layout` | draws righolt_stage1 with Magic into `build/layout/righolt_stage1.gds` |
 | `make layout-png` | draws the layout picture with KLayout (needs `PYTHON_EXE` or a python3 with the klayout module) |
 | `make crossings` | each block's shortest bench (stack, switch, loop, func, pd) at the crossings of the specification's ranges, outside CI, into `build/crossings/` |
+| `make model` | characterises the blocks at every corner and range into `righolt/model_table.toml`, the behavioural model's parameters (doc/model.rst) |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
