@@ -1,0 +1,267 @@
+Behavioural model
+=================
+
+The model in ``righolt/model.py`` is a time-domain simulation of the
+differential tracking loop, sampled where each track phase ends and then
+carried through the hold phase. It runs records that are too long for the
+transistor benches (full linearity against level and frequency, long spectra,
+both ranges) in about a second each. Every parameter comes from block
+simulations of the circuit at the same corner, and none is fitted to an SFDR.
+
+Equations
+---------
+
+While CLK tracks, the two input pairs of the differential difference
+amplifier deliver the differential current
+
+.. math::
+
+   i_1 = F(k_{in}\,v_{in}) - F(k_{fb}\,y)
+
+into A and B, where F is the measured transfer curve of one degenerated pair,
+k_in and k_fb are the divider couplings of the input and feedback gates, and y
+is the differential output. The Miller-compensated output stage integrates
+that current on the effective compensation capacitance C_c, less the current
+g(x) that the output stage needs at DC to hold its output, and a second pole
+p2 follows:
+
+.. math::
+
+   C_c \frac{dx}{dt} = i_1 - g(x), \qquad \frac{dy}{dt} = p_2 (x - y)
+
+dx/dt is clamped to the rising and falling slew rates of the closed loop.
+With a linear pair and output stage, these equations give the loop gain
+T(s) = T0 / ((1 + s/p1)(1 + s/p2)). C_c, p1 and p2 follow from the measured
+T0, unity-gain frequency and phase margin, and g(x) takes its shape from the
+output stage's measured drive curve, scaled so that its slope at zero gives
+T0.
+
+When the track switches open, the Miller current stops and the output stage
+settles to its own balance while the next stage's capacitor, charged to the
+previous sample, is connected. The held sample is therefore
+
+.. math::
+
+   v_{held} = y + h_0 + h_1 y + s\,(h_2 + h_3 y^2)
+
+where s is dy/dt at the end of the track phase in V/us. The h terms are a
+least-squares fit to a transistor transient (see below). The 64 held samples
+then go through the same spectrum code as the sign-off's sfdr bench
+(``righolt/measure.py``).
+
+Parameters
+----------
+
+``python3 -m righolt.characterise`` writes its own decks around the
+sign-off's model header and the cells' netlists (righolt_stage1 extracted,
+the other blocks as schematics) and runs them with ngspice. The decks wire
+the analog blocks as in righolt_analog, with the sequencer's settled outputs
+and each floating gate's DC point set by noiseless resistors in the ratio of
+its capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - Measurement
+   * - pair_volts, pair_amps
+     - pair
+     - DC sweep of one pair's gates with A and B held on Y, the differential current into A and B
+   * - k_in, k_fb
+     - loop
+     - gate over pin voltage of the input and feedback dividers in the closed loop at 1 MHz
+   * - t0_db, fu_hz, pm_deg
+     - loop
+     - loop gain at 10 kHz, its 0 dB crossing and margin, loop broken at the feedback plates, next stage's switch open
+   * - drive_out_volts, drive_volts
+     - loop
+     - DC sweep of the closed loop, V(B) - V(A) against the differential output
+   * - noise_uv
+     - loop
+     - ``.noise`` of the closed loop in track, differential output density integrated from 10 kHz to 10 GHz
+   * - slew_rise_v_per_us, slew_fall_v_per_us
+     - slew
+     - steepest differential output slope after 1.6 V steps while tracking
+   * - track_ns
+     - hold
+     - length of the track phase (PHI high) from the clock generator
+   * - tracked_volts, tracked_v_per_us, held_volts
+     - hold
+     - 32 clocks of a triangle between the full-scale levels at the sine's largest slope and at half of it: output and its slope where PHI falls, and the sample on the next stage's capacitor 1 ns before HOLD falls
+
+``make model`` runs the characterisation at the five locked corners in both
+ranges through a scratch configuration (``build/model.toml``) and collects
+the results into ``righolt/model_table.toml``, which is committed and says in
+its first line that it is generated. The model refuses a missing or garbled
+table and a table that lacks a parameter.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so noise_uv is an estimate. It is the integrated differential
+noise at the output of the closed tracking loop from ``.noise``, which the
+hold phase freezes into each sample. The band starts at 10 kHz, because
+slower noise of the floating gates acts as an offset over a record. The
+estimate leaves out the switches' own kT/C injection at the opening of the
+track switches and the next stage's sampling noise.
+
+Use
+---
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Result
+   * - ``python3 -m righolt.model --mode fast --corner tt --fin 1.09375e6``
+     - sfdr_db, hd2_dbc, hd3_dbc, gain_error_pct, pedestal_mv and noise_uv for the 64-sample record at bin 7, 1.6 Vpp
+   * - ``--mode slow``
+     - the same at the 2 MHz clock, bin 7 at 218.75 kHz
+   * - ``--amplitude 0.8 --points 1024 --fin ...``
+     - any level and a longer record; the input frequency must be coherent with the record
+   * - ``make model``
+     - new parameter table from block simulations, about 3 minutes per corner and range
+
+The sign-off bench ``model`` characterises the fast range at its own corner
+from fresh simulations, builds the model from those figures, and prints
+noise_uv. At tt it also runs the sfdr bench's circuit and stimulus on the same
+netlists, measures it with the sfdr bench's code, and prints
+transistor_sfdr_dbc and sfdr_error_db, the absolute difference from the
+model's sfdr_db.
+
+Results
+-------
+
+The model's figures below come from the parameter table of ``make model``
+run on commit 957863a (extracted righolt_stage1, the other blocks as
+schematics), read with ``python3 -m righolt.model --mode MODE --corner
+CORNER``. The transistor SFDR is the extracted core's in the CI run of
+db58eaa. The model bench run on c4faf30 at tt (``signoff sim
+signoff/righolt.toml model --corner tt``) gave 62.7 dBc from the model and
+63.2 dBc from its own transistor record, an sfdr_error_db of 0.52 dB against
+the specification's limit of 3 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - T0 (dB)
+     - fu (MHz)
+     - PM (deg)
+     - Model SFDR (dBc)
+     - Transistor SFDR (dBc)
+     - Gain error (%)
+     - Noise estimate (uVrms)
+   * - tt
+     - fast
+     - 40.3
+     - 35.4
+     - 82.7
+     - 62.7
+     - 63.2
+     - -0.60
+     - 1126
+   * - ss_cold
+     - fast
+     - 40.5
+     - 32.8
+     - 85.8
+     - 65.4
+     - 56.8
+     - -0.50
+     - 1004
+   * - ss_hot
+     - fast
+     - 40.2
+     - 27.6
+     - 81.7
+     - 62.6
+     - 61.9
+     - -0.51
+     - 1147
+   * - ff_cold
+     - fast
+     - 40.1
+     - 45.1
+     - 83.1
+     - 62.8
+     - 63.4
+     - -0.74
+     - 1067
+   * - ff_hot
+     - fast
+     - 39.3
+     - 37.2
+     - 78.7
+     - 63.8
+     - 64.8
+     - -0.85
+     - 1228
+   * - tt
+     - slow
+     - 37.2
+     - 12.2
+     - 77.8
+     - 59.8
+     -
+     - -1.03
+     - 894
+   * - ss_cold
+     - slow
+     - 38.0
+     - 11.6
+     - 81.1
+     - 60.3
+     -
+     - -0.80
+     - 797
+   * - ss_hot
+     - slow
+     - 37.4
+     - 9.1
+     - 76.4
+     - 60.1
+     -
+     - -0.89
+     - 898
+   * - ff_cold
+     - slow
+     - 36.9
+     - 15.6
+     - 78.1
+     - 58.2
+     -
+     - -1.20
+     - 857
+   * - ff_hot
+     - slow
+     - 36.1
+     - 12.3
+     - 74.0
+     - 60.0
+     -
+     - -1.33
+     - 975
+
+HD3 sets the model's SFDR at every corner, as it does on the transistors,
+and the held step of the hold phase is its largest part. The model meets the
+agreement row at tt, and lies within 1.0 dB of the transistors at ss_hot,
+ff_cold and ff_hot. At ss_cold it is 8.6 dB optimistic, because the
+transistors' SFDR there comes from the output common mode, which sits
+62 mV low after READY and turns into differential error, and the model is
+differential only. Every noise estimate is above the stretch row's 150 uV,
+as the plan's estimate near 500 uV already showed, and no noise figure comes
+from a transient.
+
+Limits of the model
+-------------------
+
+The model has no mismatch, so it gives no offset and only the nominal,
+symmetric part of the pedestal and of the even harmonics. It leaves out the
+slow tail that the sink gates' return through Rb leaves after a large step
+(about 0.1% of the step at the end of the first track phase, decaying over
+the next clocks), and the switches' and pseudo-resistors' charge
+injection beyond what the hold fit sees.
