@@ -135,8 +135,8 @@ Results
 -------
 
 The model's figures below come from the parameter table of ``make model``
-run on commit 957863a (extracted righolt_stage1, the other blocks as
-schematics), read with ``python3 -m righolt.model --mode MODE --corner
+run on commit c4faf30, whose characterisation is unchanged since (extracted
+righolt_stage1, the other blocks as schematics), read with ``python3 -m righolt.model --mode MODE --corner
 CORNER``. The transistor SFDR is the extracted core's in the CI run of
 db58eaa. The model bench run on c4faf30 at tt (``signoff sim
 signoff/righolt.toml model --corner tt``) gave 62.7 dBc from the model and
@@ -255,6 +255,17 @@ transistors' SFDR there comes from the output common mode, which sits
 differential only. Every noise estimate is above the stretch row's 150 uV,
 as the plan's estimate near 500 uV already showed, and no noise figure comes
 from a transient.
+
+Planted fault
+-------------
+
+The fault ``fast_reference_fingers`` draws the fast-range tail reference with
+six fingers instead of three. With its patch applied in a scratch copy of
+902b759, the tt fast characterisation gave a unity-gain frequency of 41.1 MHz
+(35.4 MHz without it), a noise estimate of 1291 uV (1126 uV) and a model
+SFDR of 79.8 dBc (62.7 dBc), and the supply bench gave 2.408 mA in the fast
+range against the specification's limit of 2 mA, which the row idd_fast
+catches. The transistor SFDR was not run with the fault.
 
 Limits of the model
 -------------------
