@@ -159,6 +159,7 @@ pinned Python packages into `build/venv` by itself.
 | `make seq-bench` | the sequencer's self-checking testbench and reset test in Icarus, on the RTL and on the mapped cells |
 | `make seq-flow` | the sequencer through the stock OpenROAD flow in a folder under `/tmp`, timed at the slow and fast corners |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run (`RUN=` names another), the model and its own droop and loop-gain runs, outside CI |
+| `make model` | characterises the blocks at every corner and range into `righolt/model_table.toml`, the behavioural model's parameters (doc/model.rst) |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
