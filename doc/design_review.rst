@@ -75,8 +75,12 @@ Findings
      - No SFDR margin at ss_hot.
      - moderate
      - T0 of 46 dB (45.9 dB at tt); SFDR at all five corners.
-     - sfdr
+     - sfdr; model (model_agreement)
      - 53.7 dBc at tt, 56.5 at ss_hot, 47.1 at ff_cold, 41.2 at ff_hot, 25.8 at ss_cold (missed).
+       In the CI run of db58eaa 63.2 dBc at tt and 61.9 at ss_hot, 56.8 at
+       ss_cold (missed). The model gives 62.7 dBc at tt from its own
+       block runs, 0.52 dB from the transistors (model bench on c4faf30),
+       and finds the held step of the hold phase the largest part of HD3.
    * - R5
      - The common-mode reference moved with VFG.
      - serious
@@ -105,9 +109,12 @@ Findings
    * - R8
      - The noise estimate left out M5/M6 and the resistors.
      - moderate
-     - The model is not built.
-     - model
-     - Open.
+     - The model's noise is ``.noise`` of the whole closed tracking loop in
+       track, with every device and resistor.
+     - model (noise, stretch)
+     - Open. The estimate is 1126 uVrms at tt in the fast range and 797 to
+       1228 uVrms over the corners and ranges (model table of ``make
+       model`` on c4faf30), above the stretch row's 150 uV.
    * - R9
      - The slow range halves the pairs' overdrive.
      - moderate, accepted
