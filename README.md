@@ -143,8 +143,10 @@ The project needs the sign-off command `signoff`, which is installed on the
 development machines and in CI. It judges every row of the specification on
 the project's benches. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the open list in
-`signoff/pending`. It also needs ngspice 45, Yosys with `read_slang`, Magic, the
-sky130A kit under `$PDK_ROOT`, GNU make and Python 3.11. `make` installs the
+`signoff/pending`. It also needs ngspice 45, Yosys with `read_slang`, Magic,
+Netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`
+(sky130hd platform), KLayout, the sky130A kit under `$PDK_ROOT`, GNU make and
+Python 3.11. `make` installs the
 pinned Python packages into `build/venv` by itself.
 
 | Command | What it does |
