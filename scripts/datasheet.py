@@ -507,7 +507,8 @@ def model_figures(command, mode, corner, fin):
 
     figures = {}
     for line in result.stdout.splitlines():
-        if not line.strip():
+        # the model says on a note line that its noise is an estimate
+        if not line.strip() or line.startswith("note: "):
             continue
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(.+?)\s*", line)
         if not match:

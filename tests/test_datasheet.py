@@ -163,7 +163,7 @@ def test_slow_and_fast_tones_are_bin_7_of_64():
     assert datasheet.fin_of("slow") == pytest.approx(218750)
 
 
-@pytest.mark.parametrize("corner", ["garbled", "silent"])
+@pytest.mark.parametrize("corner", ["garbled", "silent", "chatty"])
 def test_model_without_a_number_fails(corner):
     with pytest.raises(datasheet.Failure):
         datasheet.model_figures(FAKE, "fast", corner, datasheet.fin_of("fast"))

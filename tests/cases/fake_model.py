@@ -13,3 +13,6 @@ if args.corner == "garbled":
 elif args.corner != "silent":
     print(f"noise_uv = {120.0 if args.mode == 'fast' else 90.0}")
 print("noise_basis = estimate from .noise")
+print("note: noise_uv is an estimate from .noise")
+if args.corner == "chatty":
+    print("the noise is an estimate")
