@@ -52,14 +52,16 @@ gates and raises READY after power-down.
 Figures marked extracted come from the drawn first stage (righolt_stage1's
 extracted netlist) with every other block as a schematic; every bench of
 the sign-off takes it. The figures come from the sign-off run in CI of
-commit db58eaa (`.ci/run` on a clean clone, 2026-12-25). The CI run of
-950a1e8, which adds one shared helper to the held-sample code and changes
-only text otherwise, gave every figure of the report the same (60 minutes,
-427 CPU minutes on this machine). The worst value is over the five corners (tt,
-ss_cold, ss_hot, ff_cold, ff_hot) and both ranges where the row asks for
-them.
+commit 5fb47b1 (`.ci/run` on a clean clone, 2026-12-25), which adds the
+model, the sequencer's bench and flow and two planted faults to the circuit
+of db58eaa and gives every figure of that run's report the same. The worst
+value is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and
+both ranges where the row asks for them. Model figures come from the
+behavioural model (doc/model.rst), built at each corner from fresh block
+simulations.
 
-The datasheet (`doc/datasheet.md`, `make datasheet`) gives every corner and range with its margin.
+The datasheet (`doc/datasheet.md`, `make datasheet`) gives every corner and
+range with its margin and the source of each figure.
 
 | Row | Limit | tt | Worst and other corners | Status |
 |---|---|---|---|---|
@@ -81,6 +83,13 @@ The datasheet (`doc/datasheet.md`, `make datasheet`) gives every corner and rang
 | Step settled within its track phase | 1 | 1 | 1 at every corner | met |
 | FAST changed while running | 0 samples | 0 | 0 at every corner | met |
 | Full-scale levels with 4 mismatch samples, slow | at most 20 mV | 24.9 to 32.0 mV | | missed |
+| Model SFDR against the transistors, fast, bin 7 (model) | at most 3 dB | 0.52 dB (model 62.7, transistors 63.2 dBc) | | met |
+| Integrated output noise (model estimate from .noise, stretch) | under 150 uV | 1126 uV | 1228 uV (ff_hot); 1004 to 1228 | missed |
+| Sequencer testbench, failed checks (RTL and mapped cells) | 0 | 0 | | met |
+| Sequencer reset test, unknown outputs (RTL and mapped cells) | 0 | 0 | | met |
+| Sequencer setup slack, routed, slow and fast Liberty, 5% derate | at least 0 | 27.51 ns | | met |
+| Sequencer hold slack, routed, slow and fast Liberty, 5% derate | at least 0 | 0.343 ns (fast Liberty) | | met |
+| Sequencer detailed-route violations | 0 | 0 | | met |
 
 Other figures of the same run. The wake bench's common-mode error after
 READY is 23 mV at tt, 31 mV at ss_hot, 26 and 22 mV at ff_cold and ff_hot
@@ -97,12 +106,13 @@ READY is high through its whole hold phase (design failures, READY read at
 the edge that moves it). After a change of FAST, READY now waits two clocks
 more, and the range row is met.
 
-The CI run of db58eaa passed (exit 0) in 54 minutes and 391 CPU minutes on
+The CI run of 5fb47b1 passed (exit 0) in 61 minutes and 433 CPU minutes on
 this machine's 8 cores, with `signoff/righolt_core.toml` signed off (DRC,
 LVS, extraction, the phase margin of 61.7 to 86.1 degrees and the layout
-fault) and `signoff/righolt.toml` open on the listed rows. The same circuit
-took 34 minutes and 244 CPU minutes in the CI run of 9793cc8 on a faster
-host.
+fault) and `signoff/righolt.toml` open on the listed rows, its three planted
+faults caught. The circuit of db58eaa, without the model and the sequencer's
+bench and flow, took 54 minutes and 391 CPU minutes on this machine, and 34
+minutes and 244 CPU minutes in the CI run of 9793cc8 on a faster host.
 
 The rebiased first stage closes its stack at every corner, so the function
 row is met everywhere and the SFDR is met at every corner but ss_cold.
@@ -111,31 +121,38 @@ same coupling gives the common-mode loop its phase lead (design failures,
 Settling at ss_hot). The offset is worse than in the drawn circuit before
 it (sigma 9.14 and 5.70 mV), because the load pair now runs at a higher
 gm/I with half the area and carries the common-mode path's current as well,
-and the full-scale row is missed with it. The model and the sequencer's
-bench and flow are not built yet. These items and every missed row are
-listed in `signoff/pending`, and the design failures record each attempt.
+and the full-scale row is missed with it. The model agrees with the
+transistors at tt and finds the held step of the hold phase the largest
+part of HD3; at ss_cold it is 8.6 dB optimistic, because there the output
+common mode sets the SFDR and the model is differential only. Every missed
+row is listed in `signoff/pending`, and the design failures record each
+attempt.
 
 Each bench runs ngspice with one thread. The times below are wall times of
-single runs in the CI run named above (from each run's deck to its last
-output), with eight runs in parallel on eight cores. The sign-off of
-`signoff/righolt.toml` took 47 minutes (2674 s for the rows and 128 s for
-the planted fault).
+single runs in the CI run named above (from each run's deck or command to
+its last output), with eight runs in parallel on eight cores. The sign-off
+of `signoff/righolt.toml` took 56 minutes (3217 s for the rows and 123 s
+for the three planted faults). The model bench at tt runs the sfdr record
+and the block characterisation side by side, so it uses two cores.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| offset | 60 | 81 to 109 s | 93 min |
-| sfdr | 5 | 671 to 846 s | 61 min |
-| wake_restart | 5 | 534 to 657 s | 49 min |
-| loop | 10 | 197 to 297 s | 42 min |
-| wake | 5 | 316 to 382 s | 28 min |
-| func | 10 | 123 to 164 s | 23 min |
-| range | 5 | 230 to 308 s | 22 min |
-| step | 5 | 215 to 241 s | 19 min |
-| supply | 2 | 173 to 174 s | 6 min |
-| fullscale | 4 | 68 to 102 s | 6 min |
-| pd | 1 | 54 s | 1 min |
+| offset | 60 | 81 to 123 s | 100 min |
+| sfdr | 5 | 807 to 972 s | 71 min |
+| wake_restart | 5 | 594 to 631 s | 52 min |
+| loop | 10 | 232 to 372 s | 49 min |
+| wake | 5 | 367 to 438 s | 33 min |
+| model | 5 | 234 to 700 s | 31 min |
+| func | 10 | 135 to 181 s | 25 min |
+| step | 5 | 270 to 320 s | 24 min |
+| range | 5 | 234 to 288 s | 21 min |
+| supply | 2 | 182 to 194 s | 6 min |
+| fullscale | 4 | 64 to 93 s | 6 min |
+| seq_flow | 1 | 95 s | 2 min |
+| pd | 1 | 68 s | 1 min |
 
-The stack and switch benches are DC runs of a few seconds each.
+The stack and switch benches are DC runs of a few seconds each, and the
+sequencer's testbench and reset test take about a second.
 
 ## Tools and commands
 
