@@ -885,6 +885,11 @@ with Gear, and at ff_hot 30 ms against 31 ms. At ff_cold both methods stop
 in a sequencer cell near the release, because ngspice's smallest step is
 1e-11 of the deck's 1 s largest step, so ff_cold has no figure yet.
 
+A second ``make datasheet`` run, on 0b5ba07 in a fresh clone, whose
+circuits equal those of c383066 but whose sequencer netlist is written by
+``write_spice``, gave 7.0 s at tt and 5.6 s at ss_cold, and the same
+figures within 1% at ss_hot and ff_hot (49.2 and 31.5 ms).
+
 Model without the hold phase
 ----------------------------
 

@@ -54,7 +54,11 @@ extracted netlist) with every other block as a schematic; every bench of
 the sign-off takes it. The figures come from the sign-off run in CI of
 commit 5fb47b1 (`.ci/run` on a clean clone, 2026-12-25), which adds the
 model, the sequencer's bench and flow and two planted faults to the circuit
-of db58eaa and gives every figure of that run's report the same. The worst
+of db58eaa, and writes the sequencer's netlist with Yosys's `write_spice`.
+Every figure of that run's report is the same as in the run of db58eaa,
+except the mismatch rows, which moved by up to 0.04 mV (offset fast
+55.72 to 55.73 mV, full-scale sample 1 30.59 to 30.63 mV); the cause of
+that move was not isolated. The worst
 value is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and
 both ranges where the row asks for them. Model figures come from the
 behavioural model (doc/model.rst), built at each corner from fresh block
