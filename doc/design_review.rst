@@ -135,9 +135,13 @@ Findings
      - Each gate has a second pseudo-resistor chain from its own plate, in
        the ratio of its capacitors.
      - none
-     - Fixed in the circuit but not shown by simulation. ngspice cannot
-       solve the DC point of the floating gates, because leakage and gmin
-       outweigh the pseudo-resistors. Listed as open.
+     - Fixed in the circuit but the DC loop gain is not shown by
+       simulation. ngspice cannot solve the DC point of the floating gates
+       with its default gmin, because gmin outweighs the pseudo-resistors.
+       The droop bench (gmin 1e-15 S, 1000 s in track) shows what the
+       chains leave: at ss_cold both outputs fall to VSS within about
+       50 s, so the DC feedback does not hold the operating point there.
+       Listed as open (pseudo_dc, dc_hold).
    * - S2
      - A full-scale input in the slow range nearly saturates the pairs at
        ff_cold.
@@ -221,10 +225,14 @@ Findings
        its plate. Their mismatch gives a DC gain and offset error for
        inputs held longer than their time constant.
      - moderate
-     - Not fixed. The benches last microseconds and cannot see it. The
-       datasheet must state the DC behaviour.
-     - none
-     - Open.
+     - Not fixed. The sign-off benches last microseconds and cannot see
+       it. The datasheet states the DC behaviour from the droop bench.
+     - droop (``make datasheet``, outside CI)
+     - Open. A +0.8 V input held in track stays within 0.1% for 31.5 ms
+       at ff_hot, 49 ms at ss_hot and seconds at tt and ss_cold, with
+       ff_cold not yet run (make datasheet on 0b5ba07, extracted core).
+       The drift is worse than mismatch alone would give, and its cause
+       is not isolated (dc_hold).
    * - F7
      - The slow-range supply current leaves less than the planned 30% margin.
      - moderate
