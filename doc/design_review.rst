@@ -231,8 +231,8 @@ Findings
      - Open. A +0.8 V input held in track stays within 0.1% for 31.5 ms
        at ff_hot, 49 ms at ss_hot and seconds at tt and ss_cold, with
        ff_cold not yet run (make datasheet on 0b5ba07, extracted core).
-       The drift is worse than mismatch alone would give, and its cause
-       is not isolated (dc_hold).
+       The bench has no mismatch, so the drift is not only the chains'
+       mismatch named here, and its cause is not isolated (dc_hold).
    * - F7
      - The slow-range supply current leaves less than the planned 30% margin.
      - moderate
