@@ -167,8 +167,20 @@ the project's benches. Only a last line of `SIGNOFF PASS` is signed off;
 `signoff/pending`. It also needs ngspice 45, Yosys with `read_slang`, Magic,
 Netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`
 (sky130hd platform), KLayout, the sky130A kit under `$PDK_ROOT`, GNU make and
-Python 3.11. `make` installs the
-pinned Python packages into `build/venv` by itself.
+Python 3.11. `make` installs the pinned Python packages into `build/venv` by
+itself, and `make setup` does only that. The behavioural model then answers
+from the committed parameter table:
+
+```
+make setup
+build/venv/bin/python -m righolt.model --mode fast --corner tt --fin 1.09375e6
+```
+
+It prints the SFDR at that input frequency for a 64-sample record, the
+harmonics, the gain error, the pedestal and the integrated output noise,
+which is an estimate from `.noise` because ngspice has no periodic noise
+analysis. `--amplitude` and `--points` set the level and the record length
+(doc/model.rst).
 
 | Command | What it does |
 |---|---|
@@ -195,7 +207,7 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 | `rtl/` | the wake-up sequencer in SystemVerilog, its Yosys scripts and its OpenROAD flow configuration |
 | `scripts/` | the generators of the crossings' and the datasheet's scratch configurations, and the datasheet generator |
 | `benches/` | ngspice decks, one per bench, the bench fixture, and the sequencer's Icarus testbenches |
-| `righolt/` | measurement code that the benches' post steps call |
+| `righolt/` | measurement code that the benches' post steps call, the behavioural model, its characterisation and parameter table, and the sequencer's bench and flow scripts |
 | `signoff/` | the sign-off configuration, its locked limits and the open list |
-| `doc/` | design review, design failures, changes to the plan, layout and crossings notes |
+| `doc/` | the datasheet and its plots, design review, design failures, changes to the plan, the model, the sequencer, layout and crossings notes |
 | `tests/` | unit tests, with their inputs in `tests/cases` and `tests/fixtures`, and the planted-fault patches in `tests/faults` |
