@@ -58,7 +58,9 @@ of db58eaa, and writes the sequencer's netlist with Yosys's `write_spice`.
 Every figure of that run's report is the same as in the run of db58eaa,
 except the mismatch rows, which moved by up to 0.04 mV (offset fast
 55.72 to 55.73 mV, full-scale sample 1 30.59 to 30.63 mV); the cause of
-that move was not isolated. The worst
+that move was not isolated. The CI run of 98dd8c9, which changes only the
+datasheet generator's reader of the model and documents, gave the same
+values in every row (55 minutes, 398 CPU minutes). The worst
 value is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and
 both ranges where the row asks for them. Model figures come from the
 behavioural model (doc/model.rst), built at each corner from fresh block
