@@ -58,7 +58,7 @@ test: unit rtl layout
 unit: setup
 	python3 -m pytest -q tests
 
-rtl: build/rtl/righolt_seq.spice
+rtl: build/rtl/righolt_seq.spice build/rtl/righolt_seq.vvp
 
 build/rtl/righolt_seq.v: rtl/righolt_seq.sv rtl/synth.tcl
 	mkdir -p build/rtl
@@ -66,6 +66,11 @@ build/rtl/righolt_seq.v: rtl/righolt_seq.sv rtl/synth.tcl
 
 build/rtl/righolt_seq.spice: build/rtl/righolt_seq.v rtl/spice.tcl
 	TMPDIR=/tmp yosys -q -l build/rtl/spice.log -c rtl/spice.tcl
+
+# the RTL that the release-only benches run through d_cosim
+build/rtl/righolt_seq.vvp: rtl/righolt_seq.sv benches/righolt_seq_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s righolt_seq_cosim $^
 
 # rerun on every call, because a fault patches the script in a copy
 layout:

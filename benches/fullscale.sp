@@ -1,6 +1,6 @@
 * righolt fullscale: +0.8 V then -0.8 V differential, slow range at 2 MHz
 .include ../circuits/righolt.spice
-.include ../build/rtl/righolt_seq.spice
+.include seq_rtl.spice
 .include fixture.spice
 
 .param tclk = 500n
@@ -21,6 +21,7 @@ Xbench SP SN CLKS FASTS PDS OUTP OUTN CAPP CAPN HOLD READY VDD righolt_fixture
 .save v(capp) v(capn) v(hold) v(ready) v(sp) v(sn)
 * the largest step is a fixed fraction of the clock: 0.2 ns in the fast
 * range, 1 ns in the slow one
+.options klu
 .tran 0.1n {10*tclk + 5n} 0 {tclk/500}
 
 .control

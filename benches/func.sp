@@ -1,6 +1,6 @@
 * righolt func: four-level staircase from power-down release
 .include ../circuits/righolt.spice
-.include ../build/rtl/righolt_seq.spice
+.include seq_rtl.spice
 .include fixture.spice
 
 .param tclk = {fast > 0.5 ? 100n : 500n}
@@ -23,6 +23,7 @@ Xbench SP SN CLKS FASTS PDS OUTP OUTN CAPP CAPN HOLD READY VDD righolt_fixture
 .save v(capp) v(capn) v(outp) v(outn) v(hold) v(ready) v(sp) v(sn)
 * the largest step is a fixed fraction of the clock: 0.2 ns in the fast
 * range, 1 ns in the slow one
+.options klu
 .tran 0.1n {tstep+8*tclk+5n} 0 {tclk/500}
 
 .control

@@ -1,6 +1,6 @@
 * righolt sfdr: 64 held samples of a full-scale sine at bin 7, fast range
 .include ../circuits/righolt.spice
-.include ../build/rtl/righolt_seq.spice
+.include seq_rtl.spice
 .include fixture.spice
 
 .param tclk = 100n
@@ -17,7 +17,9 @@ Vinn SN 0 sin(0.9 -0.4 {fin})
 Xbench SP SN CLKS FASTS PDS OUTP OUTN CAPP CAPN HOLD READY VDD righolt_fixture
 
 .save v(capp) v(capn) v(hold) v(ready)
-.tran 0.1n {76*tclk + 5n} 0 0.2n
+.options klu
+* the 64 samples of the record are the first that READY marks
+.tran 0.1n {71*tclk + 5n} 0 0.2n
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * righolt step: 1 V differential step arriving in hold, then a 150 ns track phase
 .include ../circuits/righolt.spice
-.include ../build/rtl/righolt_seq.spice
+.include seq_rtl.spice
 .include fixture.spice
 
 .param tclk = 100n
@@ -18,6 +18,7 @@ Vinn SN 0 pwl(0 1.15 {10.75*tclk} 1.15 {10.75*tclk+0.2n} 0.65)
 Xbench SP SN CLKS FASTS PDS OUTP OUTN CAPP CAPN HOLD READY VDD righolt_fixture
 
 .save v(capp) v(capn) v(outp) v(outn) v(hold) v(ready) v(xbench.xdut.xanalog.phi)
+.options klu
 .tran 0.05n {14*tclk} 0 0.1n
 
 .control

@@ -264,8 +264,12 @@ six fingers instead of three. With its patch applied in a scratch copy of
 902b759, the tt fast characterisation gave a unity-gain frequency of 41.1 MHz
 (35.4 MHz without it), a noise estimate of 1291 uV (1126 uV) and a model
 SFDR of 79.8 dBc (62.7 dBc), and the supply bench gave 2.408 mA in the fast
-range against the specification's limit of 2 mA, which the row idd_fast
-catches. The transistor SFDR was not run with the fault.
+range against the specification's limit of 2 mA. The sign-off's fault entry
+aims at the stack row, whose DC runs take seconds: with the patch applied in
+a scratch copy of fc75bab, the fast range's stack margin fell to 1.4 mV at
+ff_hot against the row's 50 mV, and four of its ten values missed
+(``signoff sim signoff/righolt.toml stack``, schematic of every block but
+the extracted first stage). The transistor SFDR was not run with the fault.
 
 Limits of the model
 -------------------

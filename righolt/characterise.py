@@ -412,13 +412,16 @@ def transistor_record(folder, header, netlist, root):
     try:
         with open(os.path.join(root, "benches", "sfdr.sp")) as file:
             text = file.read()
+        # the sequencer runs as RTL through d_cosim, as in the sfdr bench
+        with open(os.path.join(root, "benches", "seq_rtl.spice")) as file:
+            seq = file.read().replace("$ROOT", root)
     except OSError as error:
         raise Failure(str(error))
-    seq = os.path.join(root, "build", "rtl", "righolt_seq.spice")
-    if not os.path.exists(seq):
-        raise Failure(f"{seq} is missing (make rtl)")
+    vvp = os.path.join(root, "build", "rtl", "righolt_seq.vvp")
+    if not os.path.exists(vvp):
+        raise Failure(f"{vvp} is missing (make rtl)")
     body = [line for line in text.splitlines()[1:] if not line.lower().startswith(".include")]
-    deck = "\n".join(["* righolt model: transistor sfdr record", includes(header, netlist, root) + f".include {seq}"] + body)
+    deck = "\n".join(["* righolt model: transistor sfdr record", includes(header, netlist, root) + seq] + body)
     path = os.path.join(folder, "record.sp")
     with open(path, "w") as file:
         file.write(deck + "\n")
