@@ -8,14 +8,14 @@
 .include fixture.spice
 
 * The analog blocks wired as in righolt_analog, with the sequencer's settled
-* outputs (FGRST low, OUTSEL and INSEL high) driven by the bench. Each copy
-* breaks one loop: the feedback plates (tracking loop and whole common-mode
-* loop), the slow path at CMC, or the fast path at its drains into A and B.
-* A DC operating point cannot represent gates that only hold charge, so each
-* floating gate gets 1 Gohm to VFG and 3 Gohm from its plate, in the ratio of
-* its capacitors; they set the DC point and vanish above 1 kHz.
+* outputs (FGRST low, OUTSEL and INSEL high) driven by the bench. Every loop
+* is closed by 1 nH and 1e-18 F; the control section opens one at a time by
+* altering them to 1 MH and 1 F: the feedback plates (tracking loop and whole
+* common-mode loop), the slow path at CMC, or the fast path at its drains
+* into A and B. A DC operating point cannot represent gates that only hold
+* charge, so each floating gate gets 1 Gohm to VFG and 3 Gohm from its plate,
+* in the ratio of its capacitors; they set the DC point and vanish above 1 kHz.
 .subckt righolt_loopcut INP INN VCM IBIAS CLK FAST HX VDD INJP INJN INJC INJA OUTP OUTN
-+ params: ld=1n cd=1e-18 lc=1n cc=1e-18 lf=1n cf=1e-18
 Xbias IBIAS FAST 0 0 VBN VFG VDD 0 righolt_bias
 Xfgate INP INN FBP FBN VCM VFG 0 VDD VDD FG1P FG1N FG2P FG2N FGCM FGREF VDD 0 righolt_fgate
 Xstage1 FG1P FG1N FG2P FG2N VBN FAST A B Y VDD 0 righolt_stage1
@@ -32,22 +32,22 @@ Cw_vfg VFG 0 30f
 Cw_cmc CMC 0 10f
 
 * tracking and whole common-mode loop
-Lbp OUTP FBP {ld}
-Lbn OUTN FBN {ld}
-Cip FBP INJP {cd}
-Cin FBN INJN {cd}
+Lbp OUTP FBP 1n
+Lbn OUTN FBN 1n
+Cip FBP INJP 1e-18
+Cin FBN INJN 1e-18
 
 * slow path
-Lcm CMC CMCI {lc}
-Ccm CMCI INJC {cc}
+Lcm CMC CMCI 1n
+Ccm CMCI INJC 1e-18
 
 * fast path: its drains (the A and B pins of righolt_cmfb) return into AC
 * ground and a test current enters A and B, because the drains are current
 * sources
-Lfa AF A {lf}
-Lfb BF B {lf}
-Cfa AF RA {cf}
-Cfb BF RB {cf}
+Lfa AF A 1n
+Lfb BF B 1n
+Cfa AF RA 1e-18
+Cfb BF RB 1e-18
 Vra RA 0 0
 Vrb RB 0 0
 Gia 0 A INJA 0 1
@@ -70,83 +70,44 @@ Rprf VCM FGREF 1g
 Xload OUTP OUTN CAPP CAPN HX VDD 0 righolt_nextstage
 .ends righolt_loopcut
 
+* One copy is taken through the cuts and states in turn with alter. Each kit
+* MOSFET expands its own model bins, so ngspice's subcircuit expansion grows
+* with the square of the instance count and a copy per cut spent most of the
+* run before any analysis.
 Vdd VDD 0 {vdd}
 Vref VREF 0 {vdd}
+Ibias VREF IB 10u
+Rbias VREF IB 10meg
 Vcm VCMS 0 0.9
-* state selectors: 1 tracks or closes the next stage's switch
-Vcsel CSEL 0 1
-Vhsel HSEL 0 0
-Bclk CLKS 0 v = v(vdd)*v(csel)
-Bhx HX 0 v = v(vdd)*v(hsel)
+Rcm VCMS VCM 1k
 Vfast FASTS 0 {fast*vdd}
-Vin INS 0 0.9
-* differential 1 and common mode 1 at once; the copies are symmetric, so
-* the two modes do not mix
-Vinjp INJP 0 dc 0 ac 1.5
-Vinjn INJN 0 dc 0 ac 0.5
-Vinjc INJC 0 dc 0 ac 1
-Vinja INJA 0 dc 0 ac 1
+Rfast FASTS FAST 50
 
-* tracking loop and whole common-mode loop broken
-Ib1 VREF IB1 10u
-Rb1 VREF IB1 10meg
-Rcm1 VCMS VCM1 1k
-Rclk1 CLKS CLK1 50
-Rfs1 FASTS FAST1 50
-Ri1p INS INP1 50
-Ri1n INS INN1 50
-Xdiff INP1 INN1 VCM1 IB1 CLK1 FAST1 HX VDD INJP INJN 0 0 OP1 ON1 righolt_loopcut ld=1e6 cd=1
+* tracks at DC, falls to hold at 1 us for the transient
+Vclk CLKS 0 pulse({vdd} 0 1u 0.2n 0.2n 10u 20u)
+Rclk CLKS CLK 50
 
-* slow path broken
-Ib2 VREF IB2 10u
-Rb2 VREF IB2 10meg
-Rcm2 VCMS VCM2 1k
-Rclk2 CLKS CLK2 50
-Rfs2 FASTS FAST2 50
-Ri2p INS INP2 50
-Ri2n INS INN2 50
-Xcm INP2 INN2 VCM2 IB2 CLK2 FAST2 HX VDD 0 0 INJC 0 OP2 ON2 righolt_loopcut lc=1e6 cc=1
+* next stage's switch: 1 closes it
+Vhsel HSEL 0 0
+Bhx HX 0 v = v(vdd)*v(hsel)
 
-* fast path broken
-Ib4 VREF IB4 10u
-Rb4 VREF IB4 10meg
-Rcm4 VCMS VCM4 1k
-Rclk4 CLKS CLK4 50
-Rfs4 FASTS FAST4 50
-Ri4p INS INP4 50
-Ri4n INS INN4 50
-Xfp INP4 INN4 VCM4 IB4 CLK4 FAST4 HX VDD 0 0 0 INJA OP4 ON4 righolt_loopcut lf=1e6 cf=1
+Vinp INSP 0 0.9
+Vinn INSN 0 0.9
+Rinp INSP INP 50
+Rinn INSN INN 50
 
-* every loop closed with a DC differential input of 0.5 V; a common-mode
-* current into both outputs shows how much of the output common mode turns
-* into differential output
-Ib5 VREF IB5 10u
-Rb5 VREF IB5 10meg
-Rcm5 VCMS VCM5 1k
-Rclk5 CLKS CLK5 50
-Rfs5 FASTS FAST5 50
-Vi5p IN5P 0 1.15
-Vi5n IN5N 0 0.65
-Ri5p IN5P INP5 50
-Ri5n IN5N INN5 50
-Iq5p 0 OP5 dc 0 ac 1u
-Iq5n 0 ON5 dc 0 ac 1u
-Xcmd INP5 INN5 VCM5 IB5 CLK5 FAST5 HX VDD 0 0 0 0 OP5 ON5 righolt_loopcut
+* test inputs, each with AC only in its own run
+Vinjp INJP 0 dc 0 ac 0
+Vinjn INJN 0 dc 0 ac 0
+Vinjc INJC 0 dc 0 ac 0
+Vinja INJA 0 dc 0 ac 0
 
-* whole loop for the hold state: a DC point cannot hold GP at its tracked
-* value, so the common-mode loop in hold is judged from a transient step
-Vclk3 CK3 0 pulse({vdd} 0 1u 0.2n 0.2n 10u 20u)
-Vhx3 HX3 0 {vdd}
-Ib3 VREF IB3 10u
-Rb3 VREF IB3 10meg
-Rcm3 VCMS VCM3 1k
-Rclk3 CK3 CLK3 50
-Rfs3 FASTS FAST3 50
-Ri3p INS INP3 50
-Ri3n INS INN3 50
-Ikp OP3 0 pulse(0 10u 1.5u 1n 1n 10u 20u)
-Ikn ON3 0 pulse(0 10u 1.5u 1n 1n 10u 20u)
-Xhold INP3 INN3 VCM3 IB3 CLK3 FAST3 HX3 VDD 0 0 0 0 OP3 ON3 righolt_loopcut
+* common-mode current in both outputs: 1 uA AC with every loop closed, and a
+* 10 uA step 0.5 us into hold
+Iop OP 0 dc 0 ac 0 pulse(0 10u 1.5u 1n 1n 10u 20u)
+Ion ON 0 dc 0 ac 0 pulse(0 10u 1.5u 1n 1n 10u 20u)
+
+Xdut INP INN VCM IB CLK FAST HX VDD INJP INJN INJC INJA OP ON righolt_loopcut
 
 .control
 set num_threads=1
@@ -155,7 +116,7 @@ set num_threads=1
 define margin(p) 180-abs(p-360*floor((p+180)/360))
 
 op
-let cmc_track = v(xdiff.cmc)
+let cmc_track = v(xdut.cmc)
 echo "cmc_track_v = $&cmc_track"
 
 foreach closed 0 1
@@ -164,11 +125,71 @@ foreach closed 0 1
     set state = closed
     alter vhsel dc = 1
   end
+
+  * feedback plates open, differential 1 and common mode 1 at once; the copy
+  * is symmetric, so the two modes do not mix
+  alter @l.xdut.lbp[inductance] = 1e6
+  alter @l.xdut.lbn[inductance] = 1e6
+  alter @c.xdut.cip[capacitance] = 1
+  alter @c.xdut.cin[capacitance] = 1
+  alter @vinjp[acmag] = 1.5
+  alter @vinjn[acmag] = 0.5
   ac dec 40 1k 10g
-  let t = -(v(op1)-v(on1))/(v(xdiff.fbp)-v(xdiff.fbn))
-  let tw = -(v(op1)+v(on1))/(v(xdiff.fbp)+v(xdiff.fbn))
-  let ts = -v(xcm.cmc)/v(xcm.cmci)
-  let tf = -(i(v.xfp.vra)+i(v.xfp.vrb))/2
+  let t = -(v(op)-v(on))/(v(xdut.fbp)-v(xdut.fbn))
+  let tw = -(v(op)+v(on))/(v(xdut.fbp)+v(xdut.fbn))
+  set plot_t = $curplot
+  alter @l.xdut.lbp[inductance] = 1e-9
+  alter @l.xdut.lbn[inductance] = 1e-9
+  alter @c.xdut.cip[capacitance] = 1e-18
+  alter @c.xdut.cin[capacitance] = 1e-18
+  alter @vinjp[acmag] = 0
+  alter @vinjn[acmag] = 0
+
+  * slow path open
+  alter @l.xdut.lcm[inductance] = 1e6
+  alter @c.xdut.ccm[capacitance] = 1
+  alter @vinjc[acmag] = 1
+  ac dec 40 1k 10g
+  let ts = -v(xdut.cmc)/v(xdut.cmci)
+  set plot_ts = $curplot
+  alter @l.xdut.lcm[inductance] = 1e-9
+  alter @c.xdut.ccm[capacitance] = 1e-18
+  alter @vinjc[acmag] = 0
+
+  * fast path open
+  alter @l.xdut.lfa[inductance] = 1e6
+  alter @l.xdut.lfb[inductance] = 1e6
+  alter @c.xdut.cfa[capacitance] = 1
+  alter @c.xdut.cfb[capacitance] = 1
+  alter @vinja[acmag] = 1
+  ac dec 40 1k 10g
+  let tf = -(i(v.xdut.vra)+i(v.xdut.vrb))/2
+  set plot_tf = $curplot
+  alter @l.xdut.lfa[inductance] = 1e-9
+  alter @l.xdut.lfb[inductance] = 1e-9
+  alter @c.xdut.cfa[capacitance] = 1e-18
+  alter @c.xdut.cfb[capacitance] = 1e-18
+  alter @vinja[acmag] = 0
+
+  * every loop closed with a DC differential input of 0.5 V; the common-mode
+  * current shows how much of the output common mode turns into
+  * differential output
+  alter vinp dc = 1.15
+  alter vinn dc = 0.65
+  alter @iop[acmag] = 1e-6
+  alter @ion[acmag] = 1e-6
+  ac dec 40 1k 10g
+  let cmd = abs(v(op)-v(on))/abs((v(op)+v(on))/2)
+  alter vinp dc = 0.9
+  alter vinn dc = 0.9
+  alter @iop[acmag] = 0
+  alter @ion[acmag] = 0
+
+  * cut gains, on this run's frequencies
+  let t = {$plot_t}.t
+  let tw = {$plot_t}.tw
+  let ts = {$plot_ts}.ts
+  let tf = {$plot_tf}.tf
   foreach loop t tw ts tf
     let db_$loop = db($loop)
     let ph_$loop = 180/pi*cph($loop)
@@ -181,7 +202,6 @@ foreach closed 0 1
   meas ac phs find ph_ts when db_ts=0 fall=last
   meas ac ff0 find db_tf at=10k
   meas ac t0 find db_t at=10k
-  let cmd = abs(v(op5)-v(on5))/abs((v(op5)+v(on5))/2)
   meas ac cmdiff find cmd at=10k
   let peak = vecmax(db_tf)
   let pm = margin(phu)
@@ -213,22 +233,14 @@ foreach closed 0 1
   end
 end
 
-* hold: a 10 uA common-mode step in each output 0.5 us into a long hold;
-* the margin is estimated from the overshoot of a second-order response
-alter @l.xdiff.lbp[inductance] = 1e-9
-alter @l.xdiff.lbn[inductance] = 1e-9
-alter @c.xdiff.cip[capacitance] = 1e-18
-alter @c.xdiff.cin[capacitance] = 1e-18
-alter @l.xcm.lcm[inductance] = 1e-9
-alter @c.xcm.ccm[capacitance] = 1e-18
-alter @l.xfp.lfa[inductance] = 1e-9
-alter @l.xfp.lfb[inductance] = 1e-9
-alter @c.xfp.cfa[capacitance] = 1e-18
-alter @c.xfp.cfb[capacitance] = 1e-18
+* hold, next stage's switch still closed: a DC point cannot hold GP at its
+* tracked value, so the common-mode loop in hold is judged from a 10 uA
+* common-mode step in each output 0.5 us into a long hold; the margin is
+* estimated from the overshoot of a second-order response
 tran 1n 3u
-let cm = (v(op3)+v(on3))/2
+let cm = (v(op)+v(on))/2
 meas tran cmbase find cm at=1.49u
-meas tran cmc_hold_v find v(xhold.cmc) at=1.49u
+meas tran cmc_hold_v find v(xdut.cmc) at=1.49u
 echo "cmc_hold_v = $&cmc_hold_v"
 meas tran cmend find cm at=2.95u
 meas tran cmpeak max cm from=1.5u to=2.95u
