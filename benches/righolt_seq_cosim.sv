@@ -1,6 +1,6 @@
 // the sequencer's RTL for ngspice's d_cosim, with one input and one output
-// vector; each output lags its clock edge by the mapped cell's delay at tt,
-// less half of the ramp that its bridge adds
+// vector; the outputs are the flip-flop nets that feed the mapped output
+// cells, which d_cosim delays by a flip-flop's clock-to-output time
 `timescale 1ns/1ps
 module righolt_seq_cosim (
   input  logic [2:0] in,
@@ -14,9 +14,11 @@ module righolt_seq_cosim (
     .fgrst(fgrst), .outsel(outsel), .insel(insel), .ready(ready)
   );
 
-  assign #0.21 out[3] = fgrst;
-  assign #0.18 out[2] = outsel;
-  assign #0.10 out[1] = insel;
-  assign #0.34 out[0] = ready;
+  // phase[0], outsel's late flop, insel's flop before its output inverter,
+  // and ready, whose nor3_1 is a little slower than a flop
+  assign out[3] = seq.phase[0];
+  assign out[2] = seq.outsel_late;
+  assign out[1] = ~insel;
+  assign #0.09 out[0] = ready;
 
 endmodule

@@ -18,8 +18,7 @@ Xbench SP SN CLKS FASTS PDS OUTP OUTN CAPP CAPN HOLD READY VDD righolt_fixture
 
 .save v(capp) v(capn) v(hold) v(ready)
 .options klu
-* the 64 samples of the record are the first that READY marks
-.tran 0.1n {71*tclk + 5n} 0 0.2n
+.tran 0.1n {76*tclk + 5n} 0 0.2n
 
 .control
 set num_threads=1
