@@ -72,7 +72,7 @@ its capacitors.
      - loop
      - gate over pin voltage of the input and feedback dividers in the closed loop at 1 MHz
    * - t0_db, fu_hz, pm_deg
-     - loop
+     - gain
      - loop gain at 10 kHz, its 0 dB crossing and margin, loop broken at the feedback plates, next stage's switch open
    * - drive_out_volts, drive_volts
      - loop

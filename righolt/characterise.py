@@ -136,6 +136,7 @@ Von OUTN 0 0.9
 * A and B held on Y, so the sources carry the pair's differential current
 Va A Y 0
 Vb B Y 0
+.options klu
 .control
 set num_threads=1
 dc vd {-PAIR_SPAN} {PAIR_SPAN} {2 * PAIR_SPAN / points}
@@ -148,37 +149,56 @@ wrdata pair.dat pair
 """
 
 
-def loop_deck(head, vdd, fast):
-    low, high = NOISE_BAND
-    return f"""* righolt model: tracking loop, noise and output drive
+def gain_deck(head, vdd, fast):
+    return f"""* righolt model: loop gain
 {head}
 {LOOP}
 {sources(vdd, fast)}
 Vclk CLKS 0 {vdd}
 Vinjp INJP 0 dc 0 ac 0.5
 Vinjn INJN 0 dc 0 ac 0.5 180
-Vd VD 0 dc 0 ac 1
-Ep SP VCMS VD 0 0.5
-En SN VCMS VD 0 -0.5
 
 * tracking loop broken at the feedback plates
 {copy("ol", "CLKS", ("VCMS", "VCMS"), "0", ("INJP", "INJN"), "ld=1e6 cd=1")}
-* closed loop in track, next stage's switch open
-{copy("cl", "CLKS", ("SP", "SN"), "0")}
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
 ac dec 40 1k 10g
 let t = -(v(opol)-v(onol))/(v(xol.fbp)-v(xol.fbn))
-let kin = (v(xcl.fg1p)-v(xcl.fg1n))/(v(inpcl)-v(inncl))
-let kfb = (v(xcl.fg2n)-v(xcl.fg2p))/(v(opcl)-v(oncl))
 let t_re = real(t)
 let t_im = imag(t)
+wrdata gain.dat t_re t_im
+.endc
+.end
+"""
+
+
+def loop_deck(head, vdd, fast):
+    low, high = NOISE_BAND
+    return f"""* righolt model: closed loop, noise and output drive
+{head}
+{LOOP}
+{sources(vdd, fast)}
+Vclk CLKS 0 {vdd}
+Vd VD 0 dc 0 ac 1
+Ep SP VCMS VD 0 0.5
+En SN VCMS VD 0 -0.5
+
+* closed loop in track, next stage's switch open
+{copy("cl", "CLKS", ("SP", "SN"), "0")}
+* no klu, because ngspice runs no .noise with it
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1k 10g
+let kin = (v(xcl.fg1p)-v(xcl.fg1n))/(v(inpcl)-v(inncl))
+let kfb = (v(xcl.fg2n)-v(xcl.fg2p))/(v(opcl)-v(oncl))
 let kin_re = real(kin)
 let kfb_re = real(kfb)
-wrdata ac.dat t_re t_im kin_re kfb_re
+wrdata ac.dat kin_re kfb_re
 noise v(opcl,oncl) vd dec 20 {low:g} {high:g}
 setplot noise1
 let density = onoise_spectrum
@@ -219,6 +239,7 @@ Esp SSP VCMS VS 0 0.5
 Esn SSN VCMS VS 0 -0.5
 {copy("tk", "CLKT", ("SSP", "SSN"), "0")}
 .save v(optk) v(ontk)
+.options klu
 .tran 0.1n {5 * tclk:.4e} 0 {tclk / 500:.4e}
 .control
 set num_threads=1
@@ -244,6 +265,7 @@ Elp LP VCMS VL 0 0.5
 Eln LN VCMS VL 0 -0.5
 {copy("ck", "CLKS", ("LP", "LN"), "HOLDCK")}
 .save v(phick) v(holdck) v(cappck) v(capnck) v(opck) v(onck)
+.options klu
 .tran 0.1n {RAMP_CLOCKS * tclk + 5e-9:.4e} 0 {tclk / 500:.4e}
 .control
 set num_threads=1
@@ -366,8 +388,9 @@ def characterise(folder, header, netlist, root, vdd, range_name):
 
     run(folder, "pair", pair_deck(head, vdd, fast))
     pair = read_columns(os.path.join(folder, "pair.dat"))
+    run(folder, "gain", gain_deck(head, vdd, fast))
     run(folder, "loop", loop_deck(head, vdd, fast))
-    loop = loop_figures(read_columns(os.path.join(folder, "ac.dat")))
+    loop = loop_figures(read_columns(os.path.join(folder, "gain.dat")) | read_columns(os.path.join(folder, "ac.dat")))
     noise = read_columns(os.path.join(folder, "noise.dat"))
     drive = read_columns(os.path.join(folder, "drive.dat"))
     run(folder, "slew", slew_deck(head, vdd, fast, tclk))
