@@ -136,18 +136,39 @@ def wake(table, args):
         raise Failure("wake needs --release")
     vdd = supply(args)
     t, outcm, clkq = columns(table, "time", "outcm", "clkq")
-    # a restart bench runs a whole wake-up before the release it is judged on
-    samples = [s for s in samples_of(table, vdd) if s.time > args.release]
+    samples = samples_of(table, vdd)
+    if args.restart is None:
+        return release_figures(t, outcm, clkq, vdd, args.vcm, samples, args.release)
+
+    if not args.restart > args.release:
+        raise Failure(f"restart at {args.restart} s does not follow the release at {args.release} s")
+
+    # judge the first release only until PD rises again, because HOLD can
+    # pulse as PD rises (ss corners) and leave a stray sample that is not ready
+    pd = columns(table, "pd")[0]
+    end = first_after(t, pd, vdd / 2, "rise", args.release, "PD")
+    if end >= args.restart:
+        raise Failure(f"PD does not rise between the releases at {args.release} and {args.restart} s")
+    first = [s for s in samples if s.time < end]
+    return release_figures(t, outcm, clkq, vdd, args.vcm, first, args.release) + [
+        (f"restart_{name}", value)
+        for name, value in release_figures(t, outcm, clkq, vdd, args.vcm, samples, args.restart)
+    ]
+
+
+def release_figures(t, outcm, clkq, vdd, vcm, samples, release):
+    # only the samples after this release
+    samples = [s for s in samples if s.time > release]
 
     # the input plates return on edge 4, the fourth rising edge of CLKQ after
     # the release, and the outputs must be centred by then
-    edge3 = measure.nth_rise(t, clkq, vdd / 2, args.release, 3)
-    edge4 = measure.nth_rise(t, clkq, vdd / 2, args.release, 4)
+    edge3 = measure.nth_rise(t, clkq, vdd / 2, release, 3)
+    edge4 = measure.nth_rise(t, clkq, vdd / 2, release, 4)
     return [
-        ("wake_ns", measure.wake_ns(samples, args.release)),
+        ("wake_ns", measure.wake_ns(samples, release)),
         ("ready_bad_samples", measure.ready_bad(samples)),
-        ("cm_edge4_mv", measure.cm_edge_mv(t, outcm, samples, edge4, edge4 - edge3, args.vcm)),
-        ("cm_error_mv", measure.cm_error_mv(t, outcm, samples, args.vcm)),
+        ("cm_edge4_mv", measure.cm_edge_mv(t, outcm, samples, edge4, edge4 - edge3, vcm)),
+        ("cm_error_mv", measure.cm_error_mv(t, outcm, samples, vcm)),
     ]
 
 
@@ -219,6 +240,7 @@ def parse(argv):
     parser.add_argument("--vdd")
     parser.add_argument("--after", type=float, default=0.0)
     parser.add_argument("--release", type=float)
+    parser.add_argument("--restart", type=float)
     parser.add_argument("--vcm", type=float, default=0.9)
     parser.add_argument("--bin", type=int)
     parser.add_argument("--levels", type=levels)

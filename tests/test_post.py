@@ -169,6 +169,61 @@ def test_wake_needs_clkq_and_edge_4(tmp_path):
     assert_fails(post("wake", "--release", "50e-9", directory=tmp_path))
 
 
+def restart_run(pd_points, ready_points):
+    # releases at 50 and 1150 ns with PD high from 800 ns between them, where
+    # hold and clkq stay low as in the circuit but for one hold pulse as PD
+    # rises, as at the ss corners
+    values = [0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5, 0.2, -0.3, -0.6, -0.6,
+              -0.2, 0.1, 0.45, 0.4980, 0.5015, 0.5, 0.4995, 0.5]
+    cm = np.array([0, 20, 0, -2, 1, -3.1, 2, 0, 300, 300, 300, 300, 100, 80, 9.5, 4, -7.2, 1, 0, 0.5]) * 1e-3
+    columns = clocked(values, cm=cm)
+    time = columns["time"]
+    pd = np.interp(time, *zip(*pd_points))
+    for name in ("hold", "clkq"):
+        columns[name] = np.where(pd > VDD / 2, 0.0, columns[name])
+    columns["hold"] = np.where((time > 880 * NS) & (time < 885 * NS), VDD, columns["hold"])
+    columns["ready"] = np.interp(time, *zip(*ready_points))
+    columns["pd"] = pd
+    return columns
+
+
+RESTART_PD = [(0, 0), (800 * NS, 0), (800 * NS + EDGE, VDD), (1150 * NS, VDD), (1150 * NS + EDGE, 0), (1, 0)]
+RESTART_READY = [(0, 0), (300 * NS, 0), (300 * NS + EDGE, VDD), (800 * NS, VDD), (800 * NS + EDGE, 0),
+                 (1500 * NS, 0), (1500 * NS + EDGE, VDD), (1, VDD)]
+
+
+def test_wake_judges_each_release_apart(tmp_path):
+    write_run(tmp_path / "run.dat", restart_run(RESTART_PD, RESTART_READY))
+    result = figures(post("wake", "--release", "50e-9", "--restart", "1150e-9", directory=tmp_path))
+    assert result == {
+        "wake_ns": pytest.approx(440.25, abs=1e-3),
+        "ready_bad_samples": 1,
+        "cm_edge4_mv": pytest.approx(2.0, abs=1e-3),
+        "cm_error_mv": pytest.approx(3.1, abs=1e-3),
+        "restart_wake_ns": pytest.approx(640.25, abs=1e-3),
+        "restart_ready_bad_samples": 2,
+        "restart_cm_edge4_mv": pytest.approx(9.5, abs=1e-3),
+        "restart_cm_error_mv": pytest.approx(7.2, abs=1e-3),
+    }
+    result = figures(post("wake", "--release", "1150e-9", directory=tmp_path))
+    assert result["wake_ns"] == pytest.approx(640.25, abs=1e-3)
+    assert result["ready_bad_samples"] == 2
+
+
+def test_wake_restart_needs_a_second_release(tmp_path):
+    write_run(tmp_path / "run.dat", restart_run(RESTART_PD[:3] + [(1, VDD)], RESTART_READY[:5] + [(1, 0)]))
+    assert_fails(post("wake", "--release", "50e-9", "--restart", "1150e-9", directory=tmp_path))
+    write_run(tmp_path / "run.dat", restart_run([(0, 0), (1, 0)], RESTART_READY))
+    assert_fails(post("wake", "--release", "50e-9", "--restart", "1150e-9", directory=tmp_path))
+    columns = restart_run(RESTART_PD, RESTART_READY)
+    write_run(tmp_path / "run.dat", columns)
+    assert_fails(post("wake", "--release", "50e-9", "--restart", "40e-9", directory=tmp_path))
+    assert_fails(post("wake", "--release", "50e-9", "--restart", "700e-9", directory=tmp_path))
+    del columns["pd"]
+    write_run(tmp_path / "run.dat", columns)
+    assert_fails(post("wake", "--release", "50e-9", "--restart", "1150e-9", directory=tmp_path))
+
+
 def step_run(values, tau, dip=0.0, tau_hold=2 * NS):
     columns = clocked(values, dense=True)
     time = columns["time"]
