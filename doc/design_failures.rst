@@ -910,3 +910,68 @@ sine's largest slope and at half of it, and the model adds a held step fitted
 against the output's slope and level (Behavioural model, Equations). The
 model gave 62.7 dBc at tt in the model bench run on c4faf30 against the
 transistors' 63.2 dBc.
+
+CI time
+-------
+
+The CI run of fc75bab took 51 to 117 minutes of wall time and 372 to 433
+CPU minutes on this machine's eight cores, against the plan's 200 CPU
+minutes. ``rusage all`` in scratch copies of the decks at tt showed where
+the time went.
+
+ngspice expands every kit MOSFET with its own copy of the model bins, and
+that expansion grows with the square of the instance count: the loop deck's
+five copies of the analog circuit spent about 157 s of a 205 s run there
+(6.9 s for one copy, 22 s for two). The loop deck now takes one copy
+through its loop cuts in turn, with ``alter`` on the cut inductors and
+capacitors and on the AC sources, and every figure agrees with the five
+copies within 0.003 degrees, 0.006% and 0.001 mV at every corner and range
+(24 to 35 s against 206 to 354 s per run). The model's characterisation
+splits its two-copy loop deck the same way.
+
+The mapped sequencer is about half of the MOSFETs of a whole-circuit deck.
+In the offset deck at tt (fast range) it took 55 of the 75 s of the
+transient's matrix load and most of the 20 s of expansion: the run took
+95 s with the mapped cells and 33 s with the sequencer's RTL in Icarus
+through ``d_cosim``. The first RTL decks missed the transistors in three
+ways:
+
+* ``d_cosim`` takes the first node of a vector as its highest bit. The
+  first wrapper read the vectors the other way round, so the sequencer saw
+  FAST as its clock and never left reset.
+* With ideal ramps on FGRST, OUTSEL and INSEL, and the bridges' default
+  delays of 1 ns each, FGRST fell 2 ns late in its track phase. The nominal
+  offset moved by 0.09 mV, and at ss_cold the output common mode at the end
+  of the step bench's track phase moved by 5.4 mV and its settling time by
+  1.3 ns. With the output gates as transistors the offset still moved by
+  0.066 mV.
+* A ``d_cosim`` delay of 1 ps stopped the run with "time reversal in
+  Icarus Shim VPI", because ngspice stepped back behind Icarus's time.
+
+The RTL now gives only the D inputs of the three flip-flops that drive
+FGRST, OUTSEL and INSEL, long before their clock edges. Those flip-flops
+and the two gates after them stay transistors on CLKQ, the input bridge
+has a delay of 1 ps and ``d_cosim`` one of 0.25 ns. The nominal offset at
+tt then agrees with the mapped cells within 2.3 uV in the fast range and
+1.4 uV in the slow one, and the full-scale error within 4.8 uV. The wake
+decks, the range deck, the supply deck and the sequencer's own tests keep
+the mapped cells.
+
+Leaving out the mapped cells also changes every mismatch draw, because
+the draws follow the kit cells in the deck: sample 1 of the fast-range
+offset went from -32.53 to +26.54 mV. The offset and full-scale rows
+therefore give a new draw of their samples, not the old samples moved.
+
+Two levers moved their figures and were dropped. A sfdr record that starts
+at READY, five clocks shorter, gave 56.45 dBc at ss_cold against 56.81 and
+63.08 dBc at ff_cold against 63.4, because the first samples after READY
+still carry the common mode's creep. A slow-range offset deck whose wake-up
+ran on the 10 MHz clock gave a nominal offset of 3.89 mV against
+-0.34 mV, falling from 8.9 to 3.3 mV over its four slow clocks, so the
+offset does depend on the wake-up's clock within the record.
+
+``.options klu`` gives the same held values within 1e-6 mV and about 10%
+less CPU in the transient decks. The wake deck takes its restart case after
+the first wake-up, and steps at most 0.5 ns instead of 0.2 ns. The planted
+fault fast_reference_fingers is caught by the stack row's DC runs instead
+of a supply transient.

@@ -130,9 +130,14 @@ class Plots:
         t, cap, ready, outcm = columns(data, "time", "cap", "ready", "outcm")
         release = bench_option(self.config, "wake", "--release")
         wake_ns = self.value("wake", "tt")
-        samples = [sample for sample in self.samples(data) if sample.time > release]
+        # the bench powers down again for its restart case, which ends the plot
+        pd = columns(data, "pd")[0]
+        rises = measure.edges(t, pd, self.vdd / 2, "rise")
+        rises = rises[rises > release]
+        end = rises[0] if len(rises) else t[-1]
+        samples = [sample for sample in self.samples(data) if release < sample.time < end]
 
-        inside = t >= release - 100e-9
+        inside = (t >= release - 100e-9) & (t < end)
         time_us = (t[inside] - release) * 1e6
         figure, axes = self.figure(3, 5.0)
         axes[0, 0].plot(time_us, cap[inside], color="0.6", linewidth=0.8)
