@@ -10,24 +10,40 @@ TICKS = os.sysconf("SC_CLK_TCK")
 SIMULATORS = {"ngspice"}
 
 
-def simulators():
-    """CPU seconds and working folder of every running simulator, by pid and start time."""
-    found = {}
+def descends(pid, root, parents):
+    """Whether pid is root or one of its descendants, by the parent of each process."""
+    seen = set()
+    while pid not in seen:
+        if pid == root:
+            return True
+        seen.add(pid)
+        pid = parents.get(pid)
+        if pid is None:
+            return False
+    return False
+
+
+def simulators(root):
+    """CPU seconds and working folder of every simulator below process root, by pid and start time."""
+    parents, candidates = {}, {}
     for entry in os.scandir("/proc"):
         if not entry.name.isdigit():
             continue
         try:
-            with open(f"/proc/{entry.name}/comm") as file:
-                if file.read().strip() not in SIMULATORS:
-                    continue
             with open(f"/proc/{entry.name}/stat") as file:
                 # the command name may hold spaces, so the fields are counted after its ')'
-                fields = file.read().rsplit(")", 1)[1].split()
-            cwd = os.readlink(f"/proc/{entry.name}/cwd")
-        except OSError:
+                name, rest = file.read().split(" (", 1)[1].rsplit(")", 1)
+            fields = rest.split()
+            parents[int(entry.name)] = int(fields[1])
+            if name in SIMULATORS:
+                candidates[int(entry.name)] = (fields, os.readlink(f"/proc/{entry.name}/cwd"))
+        except (OSError, ValueError, IndexError):
             continue
-        cpu = (int(fields[11]) + int(fields[12])) / TICKS
-        found[(entry.name, fields[19])] = (cwd, cpu)
+    found = {}
+    for pid, (fields, cwd) in candidates.items():
+        # a simulator that another command started on this machine is not CI's
+        if descends(pid, root, parents):
+            found[(pid, fields[19])] = (cwd, (int(fields[11]) + int(fields[12])) / TICKS)
     return found
 
 
@@ -39,7 +55,7 @@ def watch(args):
     seen = {}
     with open(args.log, "a") as log:
         while not stopped:
-            current = simulators()
+            current = simulators(args.under)
             for key in set(seen) - set(current):
                 cwd, cpu = seen.pop(key)
                 log.write(f"{cpu:.2f}\t{cwd}\n")
@@ -54,6 +70,11 @@ def watch(args):
 def bench_of(cwd):
     """The configuration and bench of a sign-off run folder, such as righolt/spec/offset/tt_fast_1.0_sample_6."""
     parts = Path(cwd).parts
+    if "faults" in parts and "spec" in parts:
+        # a planted fault runs in righolt/faults/NAME/run/spec/BENCH/...
+        at, index = parts.index("faults"), len(parts) - 1 - parts[::-1].index("spec")
+        if 0 < at < len(parts) - 2 and index + 1 < len(parts):
+            return f"{parts[at - 1]} fault {parts[at + 1]} {parts[index + 1]}"
     if "spec" in parts:
         index = len(parts) - 1 - parts[::-1].index("spec")
         if index + 1 < len(parts):
@@ -95,6 +116,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     watcher = commands.add_parser("watch", help="log each ngspice run's CPU time until SIGTERM")
     watcher.add_argument("log")
+    watcher.add_argument("--under", type=int, required=True, help="count only simulators below this process")
     watcher.add_argument("--interval", type=float, default=0.2)
     reporter = commands.add_parser("report", help="CPU time by configuration and bench")
     reporter.add_argument("log")

@@ -17,6 +17,18 @@ def test_run_folders_group_by_configuration_and_bench():
     assert bench_cpu.bench_of("/ci/build/signoff/righolt/spec/offset/tt_fast_1.0_sample_6") == "righolt offset"
     assert bench_cpu.bench_of("/ci/build/signoff/righolt_core/spec/loop/ss_cold_fast_0.0") == "righolt_core loop"
     assert bench_cpu.bench_of("/tmp/scratch").startswith("elsewhere")
+    fault = "/ci/build/signoff/righolt/faults/fast_reference_fingers/run/spec/stack/tt_fast_1"
+    assert bench_cpu.bench_of(fault) == "righolt fault fast_reference_fingers stack"
+
+
+def test_only_simulators_below_the_watched_process_count():
+    # 10 started the watched run; 20 is a simulator of another command
+    parents = {10: 1, 11: 10, 12: 11, 20: 1, 30: 30}
+    assert bench_cpu.descends(12, 10, parents)
+    assert bench_cpu.descends(10, 10, parents)
+    assert not bench_cpu.descends(20, 10, parents)
+    assert not bench_cpu.descends(30, 10, parents)
+    assert not bench_cpu.descends(99, 10, parents)
 
 
 def test_report_adds_runs_of_one_bench(tmp_path):
