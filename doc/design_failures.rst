@@ -930,11 +930,11 @@ copies within 0.003 degrees, 0.006% and 0.001 mV at every corner and range
 splits its two-copy loop deck the same way.
 
 The mapped sequencer is about half of the MOSFETs of a whole-circuit deck.
-In the offset deck at tt (fast range) it took 55 of the 75 s of the
-transient's matrix load and most of the 20 s of expansion: the run took
-95 s with the mapped cells and 33 s with the sequencer's RTL in Icarus
-through ``d_cosim``. The first RTL decks missed the transistors in three
-ways:
+In the offset deck at tt (fast range) its cells took the transient's matrix
+load from 18.5 to 54.7 s and the expansion from about 6 to 19.9 s: the run
+took 95 s of CPU with the mapped cells and 33 s with the sequencer's RTL in
+Icarus through ``d_cosim``. The first RTL decks missed the transistors in
+three ways:
 
 * ``d_cosim`` takes the first node of a vector as its highest bit. The
   first wrapper read the vectors the other way round, so the sequencer saw
@@ -952,15 +952,12 @@ The RTL now gives only the D inputs of the three flip-flops that drive
 FGRST, OUTSEL and INSEL, long before their clock edges. Those flip-flops
 and the two gates after them stay transistors on CLKQ, the input bridge
 has a delay of 1 ps and ``d_cosim`` one of 0.25 ns. The nominal offset at
-tt then agrees with the mapped cells within 2.3 uV in the fast range and
-1.4 uV in the slow one, and the full-scale error within 4.8 uV. The wake
-decks, the range deck, the supply deck and the sequencer's own tests keep
-the mapped cells.
-
-Leaving out the mapped cells also changes every mismatch draw, because
-the draws follow the kit cells in the deck: sample 1 of the fast-range
-offset went from -32.53 to +26.54 mV. The offset and full-scale rows
-therefore give a new draw of their samples, not the old samples moved.
+tt (mismatch off) then agrees with the mapped cells within 2.3 uV in the
+fast range and 1.4 uV in the slow one, and the full-scale error within
+4.8 uV. With mismatch, samples 1 and 2 of the fast-range offset at tt
+gave 26.415 and -21.254 mV with the mapped cells and 26.460 and
+-21.283 mV with the RTL. The wake decks, the range deck, the supply deck
+and the sequencer's own tests keep the mapped cells.
 
 Two levers moved their figures and were dropped. A sfdr record that starts
 at READY, five clocks shorter, gave 56.45 dBc at ss_cold against 56.81 and
@@ -972,6 +969,23 @@ offset does depend on the wake-up's clock within the record.
 
 ``.options klu`` gives the same held values within 1e-6 mV and about 10%
 less CPU in the transient decks. The wake deck takes its restart case after
-the first wake-up, and steps at most 0.5 ns instead of 0.2 ns. The planted
-fault fast_reference_fingers is caught by the stack row's DC runs instead
-of a supply transient.
+the first wake-up, and steps at most 0.5 ns instead of 0.2 ns: at tt and
+ss_cold that gave the same wake time and ready count, and held values and
+common-mode errors within 0.08 mV, at 411 to 424 s of CPU against 920 to
+970 s. The planted fault fast_reference_fingers is caught by the stack
+row's DC runs instead of a supply transient.
+
+The CI run of 647f924 on a clean clone with an empty HOME (exit 0) took
+21 minutes 46 s of wall time and 145.8 CPU minutes on eight cores, and
+every row kept its status. Against the decks of fc75bab, run one at a time
+on this machine, the SFDR moved by at most 0.06 dB, the function error by
+at most 0.03 mV, the wake time by at most 0.002 ns, the mismatch rows by
+at most 0.08 mV, and the settling time by 0.04 to 0.69 ns. The step
+bench's record has only four ready samples before its step, and they
+still move by 0.11 to 0.43 mV, so its settling time, read where a tail of
+about 0.04 mV/ns crosses the 1 mV band, moves by about 25 ns per mV of
+the final value: 38.11 to 38.29 ns at tt, 40.59 to 40.32 at ss_cold,
+48.39 to 48.66 at ss_hot, 30.25 to 30.21 at ff_cold and 44.24 to 44.93 at
+ff_hot. Its CPU log also counted a 9.3-minute sfdr run of another command
+on the same machine, so the watcher now counts only the simulators that CI
+started.

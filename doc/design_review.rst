@@ -126,8 +126,9 @@ Findings
      - moderate
      - Each bench's CPU time is listed in the README.
      - CI log
-     - About 165 CPU minutes, 22 minutes on eight cores; each bench's time is
-       in the README.
+     - 145.8 CPU minutes and 21 minutes 46 s on eight cores in the CI run of
+       647f924, planted faults included (0.9 CPU minutes of ngspice); each
+       bench's CPU time is in the README.
    * - S1
      - With pseudo-resistors only to VFG the loops have no feedback at DC,
        and an offset integrates to a rail.
@@ -465,10 +466,17 @@ sim ... --schematic`` of the same circuits.
    * - E7
      - CI took 53 minutes and 390 CPU minutes.
      - moderate
-     - Not done yet.
-     - CI log
-     - Open. The sign-off run took 32 minutes and 213 CPU minutes on 8
-       cores.
+     - The loop deck takes one copy of the circuit through its loop cuts; the
+       benches that only release the circuit run the sequencer's RTL through
+       ``d_cosim``; the wake deck holds the restart case and steps at most
+       0.5 ns; KLU in the transient decks; the model's loop decks split
+       (design failures, CI time). The sfdr record that starts at READY and
+       the slow-range offset with a fast-clock wake-up moved their figures
+       and were dropped.
+     - CI log; ``.ci/run`` prints its wall and CPU time and each bench's CPU
+       time
+     - Closed. 21 minutes 46 s and 145.8 CPU minutes on eight cores in the
+       CI run of 647f924, every row with the status it had.
    * - E8
      - The load and degeneration resistors were drawn side by side, not
        interleaved.
@@ -527,7 +535,7 @@ sim ... --schematic`` of the same circuits.
        outputs are tied to CMC while OUTSEL is low instead (design
        failures, Wake-up with OUTSEL). A restart bench releases again
        after 40 clocks of power-down.
-     - wake, wake_restart (cm_edge4_mv, cm_error_mv)
+     - wake, both releases (cm_edge4_mv, cm_error_mv)
      - wake met at tt, ss_hot and both ff corners (598.4 to 598.7 ns) and
        missed at ss_cold (1298.7 ns, 6 samples marked valid too early);
        the common mode is 54 to 78 mV off on edge 4 and 22 to 62 mV off
@@ -546,9 +554,10 @@ sim ... --schematic`` of the same circuits.
    * - G6
      - The cost budget exceeded the specification's aim.
      - moderate
-     - Not done yet.
+     - As E7.
      - CI log
-     - Open (see E7).
+     - Closed. 145.8 CPU minutes against 200 and 21 minutes 46 s against the
+       30-minute aim (CI run of 647f924, eight cores).
 
 Cases found in the bias work
 ----------------------------
@@ -615,7 +624,7 @@ the held differential and Settling at ss_hot).
        hold phase, as a converter reading READY during hold sees it; the
        sequencer moves READY only where a hold phase ends, apart from its
        drop when FAST changes.
-     - unit test of the held samples; wake, wake_restart, range
+     - unit test of the held samples; wake (both releases), range
      - The figures of the CI run of 690c7af are unchanged when its
        waveforms are read this way, and the CI run of db58eaa, which reads
        them so, gives the same: 598.4 to 598.7 ns at every corner but

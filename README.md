@@ -52,44 +52,37 @@ gates and raises READY after power-down.
 Figures marked extracted come from the drawn first stage (righolt_stage1's
 extracted netlist) with every other block as a schematic; every bench of
 the sign-off takes it. The figures come from the sign-off run in CI of
-commit 5fb47b1 (`.ci/run` on a clean clone, 2026-12-25), which adds the
-model, the sequencer's bench and flow and two planted faults to the circuit
-of db58eaa, and writes the sequencer's netlist with Yosys's `write_spice`.
-Every figure of that run's report is the same as in the run of db58eaa,
-except the mismatch rows, which moved by up to 0.04 mV (offset fast
-55.72 to 55.73 mV, full-scale sample 1 30.59 to 30.63 mV); the cause of
-that move was not isolated. The CI run of 98dd8c9, which changes only the
-datasheet generator's reader of the model and documents, gave the same
-values in every row (55 minutes, 398 CPU minutes). The worst
-value is over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and
-both ranges where the row asks for them. Model figures come from the
-behavioural model (doc/model.rst), built at each corner from fresh block
-simulations.
+commit 647f924 (`.ci/run` on a clean clone with an empty HOME,
+2026-12-26). The worst value is over the five corners (tt, ss_cold,
+ss_hot, ff_cold, ff_hot) and both ranges where the row asks for them. Model
+figures come from the behavioural model (doc/model.rst), built at each
+corner from fresh block simulations.
 
 The datasheet (`doc/datasheet.md`, `make datasheet`) gives every corner and
-range with its margin and the source of each figure.
+range with its margin and the source of each figure; it was not regenerated
+from this run.
 
 | Row | Limit | tt | Worst and other corners | Status |
 |---|---|---|---|---|
-| SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 63.2 dBc | 56.8 dBc (ss_cold); 61.9 ss_hot, 63.4 ff_cold, 64.8 ff_hot | missed |
-| Settling of a 1 V step to 0.1% (extracted) | at most 45 ns | 38.1 ns | 48.4 ns (ss_hot); 40.6 ss_cold, 30.2 ff_cold, 44.2 ff_hot | missed |
+| SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 63.3 dBc | 56.8 dBc (ss_cold); 62.0 ss_hot, 63.3 ff_cold, 64.9 ff_hot | missed |
+| Settling of a 1 V step to 0.1% (extracted) | at most 45 ns | 38.3 ns | 48.7 ns (ss_hot); 40.3 ss_cold, 30.2 ff_cold, 44.9 ff_hot | missed |
 | Tracking-loop phase margin (extracted) | at least 55 deg | 64.3 deg | 61.7 deg (ff_hot, slow); 20 values up to 86.1 | met |
 | Common-mode loop phase margin (extracted) | at least 55 deg | 63.0 deg | 61.5 deg (ss_hot, fast); 30 values up to 108.8 | met |
 | Wake to a held output within 0.1% (extracted) | at most 1000 ns | 598.6 ns | 1298.7 ns (ss_cold); 598.7 ss_hot, 598.4 ff_cold, 598.5 ff_hot | missed |
-| Wake after 40 clocks of power-down (extracted) | at most 1000 ns | 598.6 ns | 1298.7 ns (ss_cold); 598.4 to 598.7 elsewhere | missed |
-| Offset, 30 samples in each range (extracted) | 3 sigma at most 18 mV | fast: -41.0 to +55.7 mV (sigma 16.1); slow: -31.4 to +43.0 mV (sigma 12.4) | | missed |
+| Wake after 40 clocks of power-down (extracted, the wake bench's second release) | at most 1000 ns | 598.6 ns | 1298.7 ns (ss_cold); 598.4 to 598.7 elsewhere | missed |
+| Offset, 30 samples in each range (extracted) | 3 sigma at most 18 mV | fast: -41.0 to +55.7 mV (sigma 16.1); slow: -31.4 to +42.9 mV (sigma 12.4) | | missed |
 | Supply current, fast, 10 MHz | at most 2 mA | 1.393 mA | | met |
 | Supply current, slow, 2 MHz | at most 0.5 mA | 0.342 mA | | met |
 | Function at tt, fast (extracted) | at most 20 mV | 2.6 mV | | met |
-| Function, every corner, both ranges (extracted) | at most 20 mV | 2.6 fast, 6.5 slow | 8.6 mV (ss_cold, fast) | met |
+| Function, every corner, both ranges (extracted) | at most 20 mV | 2.6 fast, 6.5 slow | 8.5 mV (ss_cold, fast) | met |
 | Power-down current (stretch) | under 2 uA | | 0.201 uA (ff_hot) | met |
 | First-stage stack margin over VDSAT (extracted) | at least 50 mV | 102.5 mV fast | 71.1 mV (ff_hot, fast); 10 values up to 237.2 | met |
 | Plate switch Ron C (schematic) | at most 0.1 ns | 0.040 ns | 0.089 ns (ss_cold) | met |
 | Samples marked valid by READY but more than 1 mV off | 0 | 0 | 6 (ss_cold), 0 elsewhere; the same after 40 clocks of power-down | missed |
 | Step settled within its track phase | 1 | 1 | 1 at every corner | met |
 | FAST changed while running | 0 samples | 0 | 0 at every corner | met |
-| Full-scale levels with 4 mismatch samples, slow | at most 20 mV | 24.9 to 32.0 mV | | missed |
-| Model SFDR against the transistors, fast, bin 7 (model) | at most 3 dB | 0.52 dB (model 62.7, transistors 63.2 dBc) | | met |
+| Full-scale levels with 4 mismatch samples, slow | at most 20 mV | 24.8 to 32.1 mV | | missed |
+| Model SFDR against the transistors, fast, bin 7 (model) | at most 3 dB | 0.58 dB (model 62.7, transistors 63.3 dBc) | | met |
 | Integrated output noise (model estimate from .noise, stretch) | under 150 uV | 1126 uV | 1228 uV (ff_hot); 1004 to 1228 | missed |
 | Sequencer testbench, failed checks (RTL and mapped cells) | 0 | 0 | | met |
 | Sequencer reset test, unknown outputs (RTL and mapped cells) | 0 | 0 | | met |
@@ -99,26 +92,12 @@ range with its margin and the source of each figure.
 
 Other figures of the same run. The wake bench's common-mode error after
 READY is 23 mV at tt, 31 mV at ss_hot, 26 and 22 mV at ff_cold and ff_hot
-and 62 mV at ss_cold, and 54 to 78 mV on edge 4 (both wake decks). The step bench's
-common-mode error at the end of track is 11 to 58 mV and its hold recovery
-16.2 to 25.2 ns. HD3 sets the SFDR at every corner. The loop bench gives a
-loop gain T0 of 36.0 to 40.4 dB, a common-mode to differential gain of 0.011
-to 0.027 V/V and CMC at 0.53 to 0.66 V in track and hold.
-
-The wake figures at tt and ff_hot read 498.6 and 498.5 ns in the README
-before this run. The circuit is the same; READY rises within 6 ps of the
-end of a hold phase, and the benches now count a sample as ready only if
-READY is high through its whole hold phase (design failures, READY read at
-the edge that moves it). After a change of FAST, READY now waits two clocks
-more, and the range row is met.
-
-The CI run of 5fb47b1 passed (exit 0) in 61 minutes and 433 CPU minutes on
-this machine's 8 cores, with `signoff/righolt_core.toml` signed off (DRC,
-LVS, extraction, the phase margin of 61.7 to 86.1 degrees and the layout
-fault) and `signoff/righolt.toml` open on the listed rows, its three planted
-faults caught. The circuit of db58eaa, without the model and the sequencer's
-bench and flow, took 54 minutes and 391 CPU minutes on this machine, and 34
-minutes and 244 CPU minutes in the CI run of 9793cc8 on a faster host.
+and 62 mV at ss_cold (the same within 1.7 mV after its second release),
+and 54 to 78 mV on edge 4. The step bench's common-mode error at the end
+of track is 11 to 56 mV and its hold recovery 16.2 to 25.3 ns. HD3 sets the
+SFDR at every corner. The loop bench gives a loop gain T0 of 36.0 to
+40.4 dB, a common-mode to differential gain of 0.011 to 0.027 V/V and CMC
+at 0.53 to 0.66 V in track and hold.
 
 The rebiased first stage closes its stack at every corner, so the function
 row is met everywhere and the SFDR is met at every corner but ss_cold.
@@ -134,31 +113,47 @@ common mode sets the SFDR and the model is differential only. Every missed
 row is listed in `signoff/pending`, and the design failures record each
 attempt.
 
-Each bench runs ngspice with one thread. The times below are wall times of
-single runs in the CI run named above (from each run's deck or command to
-its last output), with eight runs in parallel on eight cores. The sign-off
-of `signoff/righolt.toml` took 56 minutes (3217 s for the rows and 123 s
-for the three planted faults). The model bench at tt runs the sfdr record
-and the block characterisation side by side, so it uses two cores.
+## CI time
 
-| Bench | Runs | Time per run | Total |
+The CI run of 647f924 passed (exit 0) in 21 minutes 46 s of wall time and
+145.8 CPU minutes (user and system, children included) on this machine's
+eight cores, within the plan's 200 CPU minutes and the specification's aim
+of 30 minutes; `.ci/run` prints both at its end. `signoff/righolt_core.toml`
+was signed off (DRC, LVS, extraction, the phase margin of 61.7 to 86.1
+degrees and the layout fault) and `signoff/righolt.toml` was open on the
+listed rows, its three planted faults caught; its spec rows took 1188 s of
+wall time and its faults 46 s.
+
+Each bench runs ngspice with one thread. `.ci/run` logs the CPU time of
+every ngspice run that it starts and prints it by bench; the table gives
+that log of the run above. The benches whose logic only releases the
+circuit (offset, fullscale, sfdr, step, func) run the sequencer's RTL in
+Icarus through `d_cosim`, with the flip-flops and gates that drive FGRST,
+OUTSEL and INSEL kept as transistors (`benches/seq_rtl.spice`); the wake,
+range, supply and pd decks keep the mapped cells. The model bench's 26
+runs are its block decks and its sfdr record at each corner.
+
+| Bench | Runs | CPU per run | CPU total |
 |---|---|---|---|
-| offset | 60 | 81 to 123 s | 100 min |
-| sfdr | 5 | 807 to 972 s | 71 min |
-| wake_restart | 5 | 594 to 631 s | 52 min |
-| loop | 10 | 232 to 372 s | 49 min |
-| wake | 5 | 367 to 438 s | 33 min |
-| model | 5 | 234 to 700 s | 31 min |
-| func | 10 | 135 to 181 s | 25 min |
-| step | 5 | 270 to 320 s | 24 min |
-| range | 5 | 234 to 288 s | 21 min |
-| supply | 2 | 182 to 194 s | 6 min |
-| fullscale | 4 | 64 to 93 s | 6 min |
-| seq_flow | 1 | 95 s | 2 min |
-| pd | 1 | 68 s | 1 min |
+| offset | 60 | 32 s | 32.1 min |
+| sfdr | 5 | 292 s | 24.3 min |
+| wake (both releases) | 5 | 285 s | 23.8 min |
+| range | 5 | 168 s | 14.0 min |
+| model | 26 | 30 s | 13.2 min |
+| func | 10 | 50 s | 8.3 min |
+| step | 5 | 88 s | 7.3 min |
+| supply | 2 | 131 s | 4.4 min |
+| loop | 10 | 22 s | 3.7 min |
+| loop, righolt_core | 10 | 19 s | 3.1 min |
+| fullscale | 4 | 28 s | 1.9 min |
+| pd | 1 | 52 s | 0.9 min |
+| planted faults (func, stack) | 21 | | 0.9 min |
+| stack | 20 | 1 s | 0.2 min |
+| switch | 5 | under 1 s | 0.0 min |
+| all ngspice runs | 189 | | 138.2 min |
 
-The stack and switch benches are DC runs of a few seconds each, and the
-sequencer's testbench and reset test take about a second.
+The rest of the 145.8 CPU minutes is the build, the sequencer's flow in
+OpenROAD, the unit tests and Icarus.
 
 ## Tools and commands
 
@@ -189,7 +184,7 @@ analysis. `--amplitude` and `--points` set the level and the record length
 | `make sim` | draws the first stage and runs the function bench at tt in the fast range through `signoff sim` (on a fresh clone this is the first command) |
 | `make sim CORNER=ss MODE=slow BENCH=wake` | one bench at every corner of a process (or one named corner), in one range |
 | `make test` | unit tests, the mapped sequencer, and `signoff run` on every configuration in `signoff/` |
-| `make rtl` | synthesises the sequencer to sky130_fd_sc_hd and writes its transistor netlist |
+| `make rtl` | synthesises the sequencer to sky130_fd_sc_hd and writes its transistor netlist, and compiles its RTL for the `d_cosim` benches (`build/rtl/righolt_seq.vvp`) |
 | `make layout` | draws righolt_stage1 with Magic into `build/layout/righolt_stage1.gds` |
 | `make layout-png` | draws the layout picture with KLayout (needs `PYTHON_EXE` or a python3 with the klayout module) |
 | `make crossings` | each block's shortest bench (stack, switch, loop, func, pd) at the crossings of the specification's ranges, outside CI, into `build/crossings/` |
@@ -198,7 +193,7 @@ analysis. `--amplitude` and `--points` set the level and the record length
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run (`RUN=` names another), the model and its own droop and loop-gain runs, outside CI |
 | `make model` | characterises the blocks at every corner and range into `righolt/model_table.toml`, the behavioural model's parameters (doc/model.rst) |
 
-CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+CI runs `.ci/run`, which calls `make test`, prints each bench's CPU time and `signoff/pending`, and ends with its own wall and CPU time.
 
 ## Layout of the repository
 
