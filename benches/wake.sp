@@ -23,8 +23,9 @@ Xbench SP SN CLKS FASTS PDS OUTP OUTN CAPP CAPN HOLD READY VDD righolt_fixture
 .save v(capp) v(capn) v(outp) v(outn) v(hold) v(ready) v(xbench.xdut.clkq) v(pds)
 * the figures are read at clock edges and counted in whole clocks; a
 * largest step of 0.5 ns instead of 0.2 ns gave the same wake time and
-* ready count and held values within 0.08 mV at tt and ss_cold (design
-* failures, CI time), at less than half the CPU time
+* ready count at tt, ss_cold and ff_hot, and common-mode errors within
+* 0.08 mV at tt and ss_cold and 0.56 mV at ff_hot (design failures, CI
+* time), at less than half the CPU time
 .options klu
 .tran 0.1n {trel2 + 30*tclk} 0 0.5n
 

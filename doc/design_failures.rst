@@ -972,7 +972,11 @@ less CPU in the transient decks. The wake deck takes its restart case after
 the first wake-up, and steps at most 0.5 ns instead of 0.2 ns: at tt and
 ss_cold that gave the same wake time and ready count, and held values and
 common-mode errors within 0.08 mV, at 411 to 424 s of CPU against 920 to
-970 s. The planted fault fast_reference_fingers is caught by the stack
+970 s. At ff_hot the wake time and ready count were the same and the
+common-mode error after READY read 21.84 mV against 22.40 mV, at its
+second ready sample, where the common mode still moves by about 5 mV in
+the last nanosecond of the hold phase; every other sample there agreed
+within 0.07 mV. The planted fault fast_reference_fingers is caught by the stack
 row's DC runs instead of a supply transient.
 
 The CI run of 647f924 on a clean clone with an empty HOME (exit 0) took
