@@ -993,3 +993,93 @@ the final value: 38.11 to 38.29 ns at tt, 40.59 to 40.32 at ss_cold,
 ff_hot. Its CPU log also counted a 9.3-minute sfdr run of another command
 on the same machine, so the watcher now counts only the simulators that CI
 started.
+
+Common mode at the wake-up
+--------------------------
+
+A copy of the wake deck that saves CMC, CZ, X, X0, FGCM minus FGREF, A, Y,
+GP and the output common mode, with one release and 60 or 200 clocks after
+it, was run on the extracted core at ss_cold and tt (one run each). At
+ss_cold the tie holds the outputs at CMC, 0.68 V, until OUTSEL rises
+250 ns after the release. The plates on the outputs then see them 0.22 V
+low, the fast path steers its whole tail, and within 60 ns the outputs
+overshoot to 0.97 V while the boost's X falls from 0.81 to 0.70 V. The
+common mode then falls to 0.838 V at 0.8 us and creeps back with a time
+constant of 2.5 to 3 us. After 20 us it settles at 0.905 V with CMC at
+0.636 V (0.683 V at the release) and X at 0.568 V, 0.34 V below X0, so the
+boost's halves are almost off. The held output moves from 496.45 mV at
+1 us to 498.65 mV at 20 us. At tt the same sequence ends with X 40 mV
+below X0 and CMC 8 mV below its start.
+
+Two causes add up. The boost is a lag with a DC gain near 100 at ss_cold
+and a pole near 2 us, and it integrates the same error as the slow path, so
+the two settle anywhere along a line set by their offsets, and the slow
+path's time constant is multiplied by the boost's gain. And the tie puts
+CMC at the level that balances the output stage with the outputs at 0.68 V,
+where M7's VSD is 0.2 V larger than at VCM, 47 mV above CMC's balance at
+ss_cold.
+
+The post step of the wake bench now fails when the held output moves by
+more than 0.1 mV over the last ten ready samples of a release, so the
+figure is never read against an output that still creeps. With the
+circuit above this holds at ss_cold (0.345 mV over the first release's
+last ten samples), so the wake bench gives no figure there.
+
+Attempts on the extracted core, in scratch copies (wake figures of the
+first release; loop margins over every state; one run each):
+
+1. The boost held at X0. CMC started 18 mV above its balance and the
+   common mode crept back with a time constant of 1.4 to 1.9 us.
+2. Rx0 of l 60 instead of 300, a fifth of the boost's DC gain. The same
+   creep as attempt 1; 1398.7 ns and 6 bad samples at ss_cold.
+3. The boost held, the slow path at eight times its current. The wake-up
+   settled by 1.6 us at ss_cold, but the hold state's common-mode margin
+   fell to 3 to 31 degrees and the common mode settled 21 mV high.
+4. The boost's halves removed and the sinks' fixed share recounted from 23
+   to 20 fingers. The wake rows were met at every corner (598.4 to
+   598.7 ns, no bad sample) and CMC started within 8 mV of its balance, but
+   the common mode after READY was 24 to 64 mV off, the held output still
+   moved by 0.29 mV over the last ten samples at ss_cold, and settling
+   became 49.9 ns at tt, 67.6 at ss_hot and 52.3 at ff_hot, because the
+   sink gates' doublet grew with fewer fingers on Cb. Not kept.
+5. Attempt 4 with a second slow pair that acts only in track phases
+   between OUTSEL and READY. It integrated the overshoot after OUTSEL and
+   left CMC 20 mV above its balance at READY: 70 mV of common-mode error
+   and 13 bad samples at ss_cold.
+6. Attempt 4 with the slow path at eight times its current in track phases
+   only. The wake rows were met and settled at every corner (at most
+   0.024 mV over the last ten samples), but switching the extra tail on at
+   each track phase kicked the common mode by 40 to 56 mV every period, so
+   it sat 18 to 28 mV low at the held samples, and settling at ss_hot
+   became 62.5 ns.
+7. Attempt 4 with the slow path at two and three times its current. The
+   hold state's margin fell to 52.8 and 49.9 degrees, and the wake-up at
+   ss_cold gave 3 and 9 bad samples.
+8. Attempt 4 with the tie shifted up by 8 uA through 31 kohm from the
+   outputs to CMC. CMC charged its 6 pF through the resistor and rang, the
+   outputs reached 1.6 V during the tie, and 12 samples were bad.
+9. Attempt 4 with one more sink finger on each output while OUTSEL is
+   low, for M7's larger VSD during the tie. CMC then started at its
+   balance (0.687 V against 0.688 V at ss_cold), but the outputs started
+   lower and overshot to 1.03 V: 56 to 66 mV of error and up to 2 bad
+   samples.
+10. Attempt 9 with the sink gates on VBN (no Cb, Rb) and a degenerated
+    fast pair as the common-mode loop's own lead (the two halves of its
+    tail joined by Rsf with a 53 um MIM across it). Settling was 18.8 ns
+    at tt and 19.0 ns at ff_hot, but at ss_hot the step bench's common
+    mode rang near 2 MHz after its wake-up (from -276 to +339 mV) and
+    settling took 90.4 ns, and the loop bench found no DC point at ff_cold
+    in the fast range.
+
+A separate first cut (schematic only) moved the fast path and the boost
+into the pairs' tails through a mirror node VT, put the sink gates on VBN
+with the same degenerated lead, and raised M7/M8 to 32 fingers. It settled
+in 15.5 to 25.5 ns at every corner with every common-mode margin at 58
+degrees or more, took M5's current at tt from 319 to 234 uA, and also
+lost the loop bench's DC point at ff_cold in the fast range; its stage 1
+has no layout yet, and its wake-up and SFDR were not run.
+
+What is left is the step of 0.2 V that the outputs see when their plates
+return, and the slow modes that it excites: the tie must hold the outputs
+at VCM rather than at CMC, with CMC at its balance, before the boost's and
+the slow path's states can start where they end.

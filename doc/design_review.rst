@@ -629,3 +629,53 @@ the held differential and Settling at ss_hot).
        waveforms are read this way, and the CI run of db58eaa, which reads
        them so, gives the same: 598.4 to 598.7 ns at every corner but
        ss_cold.
+
+Cases found in the common-mode work
+-----------------------------------
+
+Found while reading the wake deck's inner nodes on the extracted core
+(design failures, Common mode at the wake-up).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 13 13
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Result so far
+   * - J1
+     - The wake figure was taken against the last held sample while the
+       output still crept, so at ss_cold 1298.7 ns was read against a
+       sample 0.345 mV short of where the output settles 20 us later.
+     - serious
+     - The wake bench's post step fails when the held output moves by more
+       than 0.1 mV over the last ten ready samples of either release.
+     - unit tests of the post step (a settled record, a creeping record, a
+       missing column); wake, both releases
+     - Applied to the waveforms of the CI run of 647f924 it refuses ss_cold
+       (0.345 and 0.34 mV) and passes the other corners (at most
+       0.05 mV).
+   * - J2
+     - The boost and the slow path integrate one error and settle along a
+       line set by their offsets: at ss_cold X ends 0.34 V below X0, the
+       boost's halves nearly off, and the slow path's time constant grows
+       by the boost's gain to 2.5 to 3 us.
+     - serious
+     - None yet. Holding or removing the boost removes the line but costs
+       settling through the sink gates' doublet, and a faster slow path
+       loses the hold state's margin (design failures, attempts 1 to 7).
+     - wake at ss_cold (saving CMC and X); loop (cm_pm_deg in hold)
+     - Open.
+   * - J3
+     - The tie holds the outputs at CMC, 0.62 to 0.70 V, so when the plates
+       on the outputs return they see a step of about 0.2 V, and the
+       outputs overshoot to 0.97 to 1.04 V before READY.
+     - serious
+     - None yet. A resistive shift of the tie rang, and correcting CMC's
+       start for M7's VSD made the step larger (attempts 8 and 9).
+     - wake (cm_edge4_mv, cm_error_mv)
+     - Open: 54 to 78 mV at edge 4 and 22 to 62 mV after READY (CI run of
+       647f924).

@@ -173,6 +173,15 @@ def wake_ns(samples, release, tolerance=TOLERANCE):
     return (good[0].time - release) * 1e9
 
 
+def last_span_mv(samples, count):
+    """How far the last count ready samples spread, in mV, or None if there are fewer."""
+    values = ready_values(samples)
+    if len(values) < count:
+        return None
+    last = values[-count:]
+    return float(last.max() - last.min()) * 1e3
+
+
 def ready_bad(samples, tolerance=TOLERANCE):
     final = final_value(samples)
     return int(np.sum(np.abs(ready_values(samples) - final) > tolerance))

@@ -7,6 +7,10 @@ import numpy as np
 from righolt import measure
 
 SFDR_POINTS = 64
+# the wake figures are taken against the last held sample, so a record whose
+# last ten ready samples still move by more than this has not settled
+SETTLED_SAMPLES = 10
+SETTLED_MV = 0.1
 
 
 class Failure(Exception):
@@ -159,6 +163,15 @@ def wake(table, args):
 def release_figures(t, outcm, clkq, vdd, vcm, samples, release):
     # only the samples after this release
     samples = [s for s in samples if s.time > release]
+
+    # an output that still creeps at the end would make the wake time short
+    span = measure.last_span_mv(samples, SETTLED_SAMPLES)
+    if span is None:
+        raise Failure(f"fewer than {SETTLED_SAMPLES} ready samples after the release at {release} s, "
+                      "so the record cannot show a settled output")
+    if span > SETTLED_MV:
+        raise Failure(f"the held output moves by {span:.3f} mV over the last {SETTLED_SAMPLES} ready samples "
+                      f"after the release at {release} s, more than {SETTLED_MV} mV: the record ends before it settles")
 
     # the input plates return on edge 4, the fourth rising edge of CLKQ after
     # the release, and the outputs must be centred by then

@@ -74,6 +74,12 @@ def clocked(values, levels=None, ready_from=0, cm=None, dense=False):
     return columns
 
 
+def settled(values, cm, count=12):
+    # the wake post step needs its last ten ready samples within 0.1 mV, so a
+    # wake record ends with the output held at its final value
+    return list(values) + [values[-1]] * count, np.concatenate([cm, np.zeros(count)])
+
+
 def tone(amplitude, bin, n=64, phase=0.3):
     return amplitude * np.sin(2 * np.pi * bin * np.arange(n) / n + phase)
 
@@ -124,8 +130,7 @@ def test_offset(tmp_path):
 
 
 def test_wake(tmp_path):
-    values = [0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5]
-    cm = np.array([0, 20, 0, 0, 1, -3.1, 2, 0]) * 1e-3
+    values, cm = settled([0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5], np.array([0, 20, 0, 0, 1, -3.1, 2, 0]) * 1e-3)
     write_run(tmp_path / "run.dat", clocked(values, ready_from=3, cm=cm))
     result = figures(post("wake", "--release", "50e-9", directory=tmp_path))
     assert result["wake_ns"] == pytest.approx(440.25, abs=1e-3)
@@ -136,8 +141,7 @@ def test_wake(tmp_path):
 def test_wake_common_mode_at_edge_4(tmp_path):
     # clkq rises at 89.75 ns and every 100 ns after, so edge 4 after a release
     # at 50 ns ends the hold of period 3, and after 150 ns that of period 4
-    values = [0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5]
-    cm = np.array([40, 30, 25, -12, 6.5, -3.1, 2, 0]) * 1e-3
+    values, cm = settled([0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5], np.array([40, 30, 25, -12, 6.5, -3.1, 2, 0]) * 1e-3)
     write_run(tmp_path / "run.dat", clocked(values, ready_from=3, cm=cm))
     result = figures(post("wake", "--release", "50e-9", directory=tmp_path))
     assert result["cm_edge4_mv"] == pytest.approx(12.0, abs=1e-3)
@@ -149,8 +153,7 @@ def test_wake_common_mode_at_edge_4(tmp_path):
 
 def test_wake_judges_only_the_last_release(tmp_path):
     # a first wake-up whose ready samples lie far off must not count
-    values = [0.3, 0.45, 0.2, 0.1, 0.4985, 0.5004, 0.4999, 0.5, 0.5]
-    cm = np.array([50, 50, 0, 0, 0, 5, 1, 0, 0]) * 1e-3
+    values, cm = settled([0.3, 0.45, 0.2, 0.1, 0.4985, 0.5004, 0.4999, 0.5, 0.5], np.array([50, 50, 0, 0, 0, 5, 1, 0, 0]) * 1e-3)
     columns = clocked(values, ready_from=5, cm=cm)
     columns["ready"] = np.where(columns["time"] < 140 * NS, VDD, columns["ready"])
     write_run(tmp_path / "run.dat", columns)
@@ -161,40 +164,76 @@ def test_wake_judges_only_the_last_release(tmp_path):
 
 
 def test_wake_needs_clkq_and_edge_4(tmp_path):
-    columns = clocked([0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5], ready_from=3)
+    values, cm = settled([0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5], np.zeros(8))
+    columns = clocked(values, ready_from=3, cm=cm)
     write_run(tmp_path / "run.dat", columns)
-    assert_fails(post("wake", "--release", "550e-9", directory=tmp_path))
+    assert figures(post("wake", "--release", "50e-9", directory=tmp_path))["wake_ns"] == pytest.approx(440.25, abs=1e-3)
+    # three rising edges of clkq follow a release at 1750 ns
+    assert_fails(post("wake", "--release", "1750e-9", directory=tmp_path))
     del columns["clkq"]
     write_run(tmp_path / "run.dat", columns)
     assert_fails(post("wake", "--release", "50e-9", directory=tmp_path))
 
 
+def test_wake_passes_a_settled_record(tmp_path):
+    # the last ten ready samples spread by 0.09 mV
+    values = [0, 0.3, 0.45, 0.4985] + [0.5 + k * 0.01e-3 for k in range(10)]
+    write_run(tmp_path / "run.dat", clocked(values, ready_from=4))
+    result = figures(post("wake", "--release", "50e-9", directory=tmp_path))
+    assert result["ready_bad_samples"] == 0
+    assert result["wake_ns"] == pytest.approx(440.25, abs=1e-3)
+
+
+def test_wake_fails_a_record_that_still_creeps(tmp_path):
+    # the held output rises by 0.05 mV a clock to its end, so the last ten
+    # ready samples spread by 0.45 mV and the wake time would read short
+    values = [0, 0.3, 0.45, 0.4985] + [0.5 + k * 0.05e-3 for k in range(14)]
+    write_run(tmp_path / "run.dat", clocked(values, ready_from=3))
+    result = post("wake", "--release", "50e-9", directory=tmp_path)
+    assert_fails(result)
+    assert "0.450 mV" in result.stderr
+    # too few ready samples to show a settled output
+    write_run(tmp_path / "run.dat", clocked([0, 0.3, 0.45, 0.4985, 0.5, 0.5, 0.5, 0.5], ready_from=3))
+    assert_fails(post("wake", "--release", "50e-9", directory=tmp_path))
+
+
+def test_wake_fails_without_the_held_output(tmp_path):
+    values, cm = settled([0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5], np.zeros(8))
+    columns = clocked(values, ready_from=3, cm=cm)
+    del columns["cap"]
+    write_run(tmp_path / "run.dat", columns)
+    assert_fails(post("wake", "--release", "50e-9", directory=tmp_path))
+
+
 def restart_run(pd_points, ready_points):
-    # releases at 50 and 1150 ns with PD high from 800 ns between them, where
+    # releases at 50 and 2350 ns with PD high from 2000 ns between them, where
     # hold and clkq stay low as in the circuit but for one hold pulse as PD
-    # rises, as at the ss corners
-    values = [0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5, 0.2, -0.3, -0.6, -0.6,
-              -0.2, 0.1, 0.45, 0.4980, 0.5015, 0.5, 0.4995, 0.5]
-    cm = np.array([0, 20, 0, -2, 1, -3.1, 2, 0, 300, 300, 300, 300, 100, 80, 9.5, 4, -7.2, 1, 0, 0.5]) * 1e-3
+    # rises, as at the ss corners; each release ends on twelve settled samples
+    first, first_cm = settled([0, 0.3, 0.45, 0.4985, 0.5004, 0.4999, 0.5, 0.5],
+                              np.array([0, 20, 0, -2, 1, -3.1, 2, 0]) * 1e-3)
+    second, second_cm = settled([-0.2, 0.1, 0.45, 0.4980, 0.5015, 0.5, 0.4995, 0.5],
+                                np.array([100, 80, 9.5, 4, -7.2, 1, 0, 0.5]) * 1e-3)
+    values = first + [0.2, -0.3, -0.6, -0.6] + second
+    cm = np.concatenate([first_cm, np.full(4, 0.3), second_cm])
     columns = clocked(values, cm=cm)
     time = columns["time"]
     pd = np.interp(time, *zip(*pd_points))
     for name in ("hold", "clkq"):
         columns[name] = np.where(pd > VDD / 2, 0.0, columns[name])
-    columns["hold"] = np.where((time > 880 * NS) & (time < 885 * NS), VDD, columns["hold"])
+    columns["hold"] = np.where((time > 2080 * NS) & (time < 2085 * NS), VDD, columns["hold"])
     columns["ready"] = np.interp(time, *zip(*ready_points))
     columns["pd"] = pd
     return columns
 
 
-RESTART_PD = [(0, 0), (800 * NS, 0), (800 * NS + EDGE, VDD), (1150 * NS, VDD), (1150 * NS + EDGE, 0), (1, 0)]
-RESTART_READY = [(0, 0), (300 * NS, 0), (300 * NS + EDGE, VDD), (800 * NS, VDD), (800 * NS + EDGE, 0),
-                 (1500 * NS, 0), (1500 * NS + EDGE, VDD), (1, VDD)]
+RESTART_PD = [(0, 0), (2000 * NS, 0), (2000 * NS + EDGE, VDD), (2350 * NS, VDD), (2350 * NS + EDGE, 0), (1, 0)]
+RESTART_READY = [(0, 0), (300 * NS, 0), (300 * NS + EDGE, VDD), (2000 * NS, VDD), (2000 * NS + EDGE, 0),
+                 (2700 * NS, 0), (2700 * NS + EDGE, VDD), (1, VDD)]
 
 
 def test_wake_judges_each_release_apart(tmp_path):
     write_run(tmp_path / "run.dat", restart_run(RESTART_PD, RESTART_READY))
-    result = figures(post("wake", "--release", "50e-9", "--restart", "1150e-9", directory=tmp_path))
+    result = figures(post("wake", "--release", "50e-9", "--restart", "2350e-9", directory=tmp_path))
     assert result == {
         "wake_ns": pytest.approx(440.25, abs=1e-3),
         "ready_bad_samples": 1,
@@ -205,23 +244,23 @@ def test_wake_judges_each_release_apart(tmp_path):
         "restart_cm_edge4_mv": pytest.approx(9.5, abs=1e-3),
         "restart_cm_error_mv": pytest.approx(7.2, abs=1e-3),
     }
-    result = figures(post("wake", "--release", "1150e-9", directory=tmp_path))
+    result = figures(post("wake", "--release", "2350e-9", directory=tmp_path))
     assert result["wake_ns"] == pytest.approx(640.25, abs=1e-3)
     assert result["ready_bad_samples"] == 2
 
 
 def test_wake_restart_needs_a_second_release(tmp_path):
     write_run(tmp_path / "run.dat", restart_run(RESTART_PD[:3] + [(1, VDD)], RESTART_READY[:5] + [(1, 0)]))
-    assert_fails(post("wake", "--release", "50e-9", "--restart", "1150e-9", directory=tmp_path))
+    assert_fails(post("wake", "--release", "50e-9", "--restart", "2350e-9", directory=tmp_path))
     write_run(tmp_path / "run.dat", restart_run([(0, 0), (1, 0)], RESTART_READY))
-    assert_fails(post("wake", "--release", "50e-9", "--restart", "1150e-9", directory=tmp_path))
+    assert_fails(post("wake", "--release", "50e-9", "--restart", "2350e-9", directory=tmp_path))
     columns = restart_run(RESTART_PD, RESTART_READY)
     write_run(tmp_path / "run.dat", columns)
     assert_fails(post("wake", "--release", "50e-9", "--restart", "40e-9", directory=tmp_path))
-    assert_fails(post("wake", "--release", "50e-9", "--restart", "700e-9", directory=tmp_path))
+    assert_fails(post("wake", "--release", "50e-9", "--restart", "1900e-9", directory=tmp_path))
     del columns["pd"]
     write_run(tmp_path / "run.dat", columns)
-    assert_fails(post("wake", "--release", "50e-9", "--restart", "1150e-9", directory=tmp_path))
+    assert_fails(post("wake", "--release", "50e-9", "--restart", "2350e-9", directory=tmp_path))
 
 
 def step_run(values, tau, dip=0.0, tau_hold=2 * NS):
