@@ -20,7 +20,7 @@ Xbias IBIAS FAST 0 0 VBN VFG VDD 0 righolt_bias
 Xfgate INP INN FBP FBN VCM VFG 0 VDD VDD FG1P FG1N FG2P FG2N FGCM FGREF VDD 0 righolt_fgate
 Xstage1 FG1P FG1N FG2P FG2N VBN FAST A B Y VDD 0 righolt_stage1
 Xstage2 A B Y PHI PHINO VDD VDD CMCI VBN FAST OUTP OUTN VDD 0 righolt_stage2
-Xcmfb FGCM FGREF VBN FAST VDD OUTP OUTN AF BF CMC VDD 0 righolt_cmfb
+Xcmfb FGCM FGREF VBN FAST VDD PHI OUTP OUTN AF BF CMC VDD 0 righolt_cmfb
 Xclkgen CLK 0 PHI PHIB PHINO PHINOB HOLD CLKQ VDD 0 righolt_clkgen
 Cw_outp OUTP 0 30f
 Cw_outn OUTN 0 30f

@@ -9,7 +9,7 @@ Xbias IBIAS FAST PD FGRST VBN VFG VDD VSS righolt_bias
 Xfgate INP INN OUTP OUTN VCM VFG FGRST OUTSEL INSEL FG1P FG1N FG2P FG2N FGCM FGREF VDD VSS righolt_fgate
 Xstage1 FG1P FG1N FG2P FG2N VBN FAST A B Y VDD VSS righolt_stage1
 Xstage2 A B Y PHI PHINO INSEL OUTSEL CMC VBN FAST OUTP OUTN VDD VSS righolt_stage2
-Xcmfb FGCM FGREF VBN FAST OUTSEL OUTP OUTN A B CMC VDD VSS righolt_cmfb
+Xcmfb FGCM FGREF VBN FAST OUTSEL PHI OUTP OUTN A B CMC VDD VSS righolt_cmfb
 Xclkgen CLK PD PHI PHIB PHINO PHINOB HOLD CLKQ VDD VSS righolt_clkgen
 
 * estimated wiring between blocks

@@ -1,5 +1,5 @@
 * righolt_cmfb
-.subckt righolt_cmfb FGCM FGREF VBN FAST OUTSEL OUTP OUTN A B CMC VDD VSS
+.subckt righolt_cmfb FGCM FGREF VBN FAST OUTSEL PHI OUTP OUTN A B CMC VDD VSS
 
 * fast path into the first stage
 
@@ -17,50 +17,25 @@ Xta SF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=2 nf=16 ad=27.84 as=27.84 pd=
 Xtb TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=2 nf=16 ad=27.84 as=27.84 pd=198.96 ps=198.96
 Xts SF FAST TB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* boost: a second stage on the same gates whose output X drives two more
-* halves at A and B, for DC gain below its zero (Rx, Cx near 3 MHz); Rx0
-* to the halves' reference level makes it a lag of finite gain (near 30), so
-* at balance the halves carry their ratioed 32 uA and the boost cannot wind
-* against the slow path
-Xg1 X FGCM SG VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xg2 XD FGREF SG VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xgt SG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xgd XD XD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgo X XD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrx X XZ VSS sky130_fd_pr__res_high_po w=0.35 l=50
-Xcx XZ VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-Xha A X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16
-Xhb B X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16
-
-* X0: four sink fingers' current into a copy of one half, so each half
-* carries four sink fingers' current at balance, which the output stage's
-* sinks copy; X and Cx also start each release from X0, and the full 32 uA
-* charges Cx within the reset
-Xr1 RP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=4 ad=6.96 as=6.96 pd=52.64 ps=52.64
-Xr2 RP RP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-Xr3 X0 RP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-Xr4 X0 X0 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16
-Xrx0 X X0 VSS sky130_fd_pr__res_high_po w=0.35 l=300
-Xxr X OUTSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xxz XZ OUTSELB X0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * estimated wiring
 Cw_sf SF VSS 10f
 Cw_tb TB VSS 3f
-Cw_x X VSS 5f
-Cw_sg SG VSS 3f
 
 * slow path on the sinks
 
-* sense pair, 1 uA each in the fast range on long devices: low gm for a
-* slow loop, high DC gain, and the whole tail for slewing CMC
-Xc1 DC FGCM SC VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc2 CMC FGREF SC VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sense pair on long devices, 1 uA in hold and 8 uA in track (fast
+* range): in hold the slow path alone holds the common mode, and more gm
+* there costs that loop its margin, while in track the fast path holds it
+* and the slow path can settle CMC within the wake-up's few clocks
+Xc1 DC FGCM SC VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xc2 CMC FGREF SC VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xct SC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xctp SC PHI SCT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xctt SCT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * mirror load; a rising output common mode raises CMC
-Xpd DC DC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpo CMC DC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpd DC DC VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xpo CMC DC VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * dominant pole, 6 pF, with a lead zero near 1.6 MHz
 Xrz CMC CZ VSS sky130_fd_pr__res_high_po w=0.35 l=16

@@ -38,32 +38,18 @@ Xs4 B HLD Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 Xm7 OUTP GP VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd=367.2 ps=367.2
 Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd=367.2 ps=367.2
 
-* sinks: mirrors of VBN sized near the pfets' current at tt, whose gates
-* follow GP through Cb in a slew, so both output edges are boosted, and
-* return to VBN through Rb against Cb and M9's gate (about 3.2 pF, near
-* 15 ns at tt; the step bench shows a tail of 35 to 40 ns at ss_hot, and
-* this coupling also gives the common-mode loop its phase lead, design
-* failures, Settling at ss_hot); in hold Rb is cut and the gates float,
-* so Cb no longer loads GP and each sink helps its pfet recover from the
-* next stage's charge
-* fixed share in W 12 L 2 sink fingers: three quarters of M5's 32 tail,
-* 4 boost and 4 + 4 fast-path fingers, less the 5 of the trim share and 2
-* for M7's lower VSD and the tails' lower VDS against their references,
-* which the loop bench showed as CMC 50 mV below VBN at tt; the fast-range
-* group is 2 fingers, not 3, for the same reason (X 140 mV below X0 at
-* ss_cold with 3)
-Xm9b OUTP G9P VSS VSS sky130_fd_pr__nfet_01v8 w=276 l=2 nf=23 ad=40.02 as=40.02 pd=286.12 ps=286.12
-Xm9f OUTP G9P S9F VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=26.96 ps=26.96
+* sinks on VBN itself: a coupling of their gates to GP gave the common-mode
+* loop a lead but left a doublet that stretched settling at ss_hot
+* fixed share in W 12 L 2 sink fingers: three quarters of M5's 32 tail
+* fingers and 4 + 4 fast-path fingers, less the 5 of the trim share and 2
+* for M7's lower VSD and the tails' lower VDS against their references; the
+* fast-range group is 2 fingers, not 3, for the same reason
+Xm9b OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=20 ad=34.8 as=34.8 pd=248.8 ps=248.8
+Xm9f OUTP VBN S9F VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=26.96 ps=26.96
 Xs9f S9F FAST VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xcbp GP G9P sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xrbp VBN RBP VSS sky130_fd_pr__res_high_po w=0.35 l=4
-Xsbp RBP TRK G9P VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xm10b OUTN G10N VSS VSS sky130_fd_pr__nfet_01v8 w=276 l=2 nf=23 ad=40.02 as=40.02 pd=286.12 ps=286.12
-Xm10f OUTN G10N S10F VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=26.96 ps=26.96
+Xm10b OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=20 ad=34.8 as=34.8 pd=248.8 ps=248.8
+Xm10f OUTN VBN S10F VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=26.96 ps=26.96
 Xs10f S10F FAST VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xcbn GN G10N sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xrbn VBN RBN VSS sky130_fd_pr__res_high_po w=0.35 l=4
-Xsbn RBN TRK G10N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slow common-mode trim on CMC: five sink fingers, so the balance sits at
 * CMC = VBN and the trim covers the 7% spread of M7 against the fixed
@@ -75,8 +61,8 @@ Xm10a OUTN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=5 ad=8.7 as=8.7 pd=62
 * Miller-multiplied outputs (2.5 MHz, +10 dB without it)
 Xcy Y VDD sky130_fd_pr__cap_mim_m3_1 w=49.3 l=49.3
 
-* Miller compensation, 0.47 pF with 1.2 kohm; the extracted core keeps 61
-* degrees or more in every state, and fu is 35 to 37 MHz in the fast range
+* Miller compensation, 0.47 pF with 1.2 kohm; the extracted core keeps 60
+* degrees or more in every state, and fu is 30 to 50 MHz in the fast range
 Xrcp GP CP VSS sky130_fd_pr__res_high_po w=1.41 l=4
 Xccp CP OUTP sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 Xrcn GN CN VSS sky130_fd_pr__res_high_po w=1.41 l=4
@@ -89,6 +75,4 @@ Cw_outp OUTP VSS 20f
 Cw_outn OUTN VSS 20f
 Cw_cp CP VSS 20f
 Cw_cn CN VSS 20f
-Cw_g9p G9P VSS 5f
-Cw_g10n G10N VSS 5f
 .ends righolt_stage2

@@ -66,13 +66,12 @@ Output stage (righolt_stage2)
 -----------------------------
 
 M7/M8 are 24 fingers of M5's finger, so each carries three quarters of M5's
-current. The sinks' fixed share (M9b/M10b) is 23 sink fingers, with 2 more
+current. The sinks' fixed share (M9b/M10b) is 20 sink fingers, with 2 more
 switched in by FAST, and the trim share on CMC (M9a/M10a) 5 sink fingers, so
 the balance sits near CMC = VBN. The counts follow from M5's current, which
-holds the pairs' 32 fingers, the boost's 4 and a quarter of the fast path's
-tail, less about 2 fingers for M7's lower VSD and the tails' lower VDS
-against their references (measured in the loop bench). The fixed share's
-gates follow GP through Cb in track, as before.
+holds the pairs' 32 fingers and a quarter of the fast path's tail, less
+about 2 fingers for M7's lower VSD and the tails' lower VDS against their
+references (measured in the loop bench). The sinks' gates sit on VBN.
 
 The stage takes OUTSEL and INSEL. While OUTSEL is low both switch pairs are
 closed (A, B, Y, GP and GN joined). From OUTSEL until INSEL the stage tracks
@@ -83,26 +82,33 @@ Miller capacitors are 0.47 pF with 1.2 kohm in series (0.55 pF cost
 settling at ss_cold and ff_hot; design failures, Bias across corners,
 attempt 12).
 
-The sinks' gates return to VBN through Rb against Cb and M9's gate, about
-15 ns at tt, and this return leaves a slow tail in the step response at
-ss_hot. The plan's slew budget counts on the coupling, and the common-mode
-loop's margin depends on it; removing it met settling at every corner
-tried but cut that margin below 55 degrees (design failures, Settling at
-ss_hot).
+The plan couples the sinks' gates to GP through Cb with a return through Rb
+to VBN, which boosts both output edges in a slew and gave the common-mode
+loop a phase lead. Its return left a doublet of 35 to 40 ns in the step
+response at ss_hot, and with fewer fixed fingers its residue grew, so the
+gates sit on VBN. Without the boost (below) the common-mode loop keeps 57
+degrees or more in every state without the coupling's lead.
 
 Common-mode feedback (righolt_cmfb)
 -----------------------------------
 
 The fast path's tail is 16 sink fingers in both ranges and 16 more in the
 fast range (256 uA fast, 32 uA slow), and its FGREF side drains into A and
-B in two halves of 50 um2. The boost is a lag of finite gain: a pair on the
-same gates with a mirror load, its output X tied to the halves' reference
-level X0 through 300 kohm (gain near 30) and to Cx through Rx, so at balance
-its halves carry the ratioed 32 uA and the boost cannot wind against the
-slow path. X and Cx start each release from X0, which carries a half's full
-current.
+B in two halves of 50 um2.
 
-The slow path keeps its 1 uA pair into 6 pF. While OUTSEL is low both
+The plan's low-frequency boost is left out. As a lag of finite gain on the
+same error as the slow path, it and the slow path settled anywhere along a
+line set by their offsets: at ss_cold its output ended 0.34 V below its
+reference, with its halves nearly off, and the slow path's time constant
+grew by the boost's gain to 2.5 to 3 us, which the wake-up showed as a
+creep of the held output (design failures, Common mode at the wake-up).
+Without it M5/M6 carry no current of the boost.
+
+The slow path's pair runs 1 uA into 6 pF in hold, as before, and 8 uA in
+track, when an extra tail joins it on PHI. In hold it alone holds the
+common mode, and more gain there cut that loop's margin to 3 to 31
+degrees, while in track the fast path holds the common mode and the slow
+path can take CMC to its balance within the wake-up's few clocks. While OUTSEL is low both
 outputs are tied to CMC and Rz is bypassed, so the sinks run as diodes
 against M7/M8 and Ccmc stores the trim level that balances them. The plan
 (design review G4) holds CMC on a diode level instead and leaves the outputs
@@ -150,9 +156,3 @@ W 100 gates on FGCM and FGREF brought it down to about 0.10, which multiplied
 every gate offset on those nodes by ten at the outputs. The sense capacitors
 are larger and the fixed ones smaller, for a ratio near 0.25.
 
-Sink gates in hold
-------------------
-
-The sink gates are not clamped to VBN in hold. Rb is cut by a switch instead
-and the gates float, so Cb does not load GP and each sink helps its pfet
-recover from the next stage's charge.

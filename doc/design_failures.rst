@@ -1079,7 +1079,26 @@ degrees or more, took M5's current at tt from 319 to 234 uA, and also
 lost the loop bench's DC point at ff_cold in the fast range; its stage 1
 has no layout yet, and its wake-up and SFDR were not run.
 
+11. Attempt 6 with the sink gates on VBN, without Cb, Rb and their
+    switches, and the boost's stage removed. Settling was 18.9 to 36.6 ns
+    at the five corners, the common-mode margin 57.0 degrees or more in
+    every state (ff_cold, fast range, next stage's switch open, the
+    lowest), the wake rows were met and settled at every corner (598.4 to
+    598.7 ns, no bad sample, both releases) and the SFDR at ss_cold rose to
+    58.8 dBc. The common mode after READY was 28 to 61 mV off, and 0.6 to
+    34.6 mV at the end of the step bench's track phase. Kept.
+
+A degenerated fast pair as the lead (Rsf of 0.74 to 3 kohm with Csf of 53
+or 75 um) lowered the common-mode margin in every one of eight versions on
+the base of attempt 11, to 7.8 to 48.7 degrees at ff_cold in the fast
+range: with every loop open the output common mode has a resonance near
+8 MHz there (+41.6 dB), A's common-mode impedance turning inductive behind Y
+against the Miller-multiplied outputs, and the undegenerated fast path,
+crossing near 23 MHz, damps it with its gain below crossover, which the
+degeneration divides by about four. Raising M7/M8 to 32 fingers also cost
+that margin (51.4 degrees). The sink gates on VBN needed no lead of their
+own once the boost was gone.
+
 What is left is the step of 0.2 V that the outputs see when their plates
-return, and the slow modes that it excites: the tie must hold the outputs
-at VCM rather than at CMC, with CMC at its balance, before the boost's and
-the slow path's states can start where they end.
+return, and the common mode that it leaves after READY: the tie must hold
+the outputs at VCM rather than at CMC, with CMC at its balance.

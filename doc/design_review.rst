@@ -679,3 +679,109 @@ Found while reading the wake deck's inner nodes on the extracted core
      - wake (cm_edge4_mv, cm_error_mv)
      - Open: 54 to 78 mV at edge 4 and 22 to 62 mV after READY (CI run of
        647f924).
+   * - J4
+     - The sink gates' coupling to GP through Cb leaves a doublet of 35 to
+       40 ns in the step response at ss_hot (H2).
+     - serious
+     - The sink gates sit on VBN and the boost is gone (design failures,
+       attempt 11); the common-mode loop keeps its margin without a lead.
+     - step at every corner; loop (cm_pm_deg)
+     - See the CI run named in the README.
+
+Review of the common-mode rework
+--------------------------------
+
+The changed plan (the boost left out, the slow path at eight times its
+current in track, the sink gates on VBN, the fixed share recounted) went to
+one fresh reviewer with only the specification, the plan and the changes
+to it, working by reading and hand arithmetic, with the figures of the
+scratch runs of attempt 11. Its findings are L1 to L9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 13 13
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Result so far
+   * - L1
+     - SFDR at ss_cold stays under 60 dBc (58.9 dBc); the plan's HD3
+       relation predicts -60.5 to -58.4 dBc with T0 of 37 to 41 dB.
+     - serious
+     - None in this change; T0 (design review G3) and the signal-dependent
+       common mode are the levers.
+     - sfdr at every corner
+     - Open, see the open list.
+   * - L2
+     - The PHI-switched tail weights the slow integrator 8 to 1 towards
+       track, so a common-mode pedestal at PHI's fall lands in every held
+       sample; the held common mode is 28 to 61 mV off VCM.
+     - moderate
+     - None yet; the reviewer proposes the extra tail late in track only,
+       and cancelling the common-mode part of S1/S2's charge.
+     - wake (cm_error_mv); step (cm_end_mv)
+     - Open.
+   * - L3
+     - Without the boost a common-mode error made early in track decays
+       with Y's corner (about 140 ns closed loop), so about 70% of it is
+       left at PHI's fall.
+     - moderate
+     - None yet; a band-pass boost without DC gain, reset with FGRST, is
+       proposed.
+     - step at ss_cold and ss_hot
+     - Open; cm_end 0.6 to 34.6 mV (scratch runs).
+   * - L4
+     - The slow path's crossover in track, by extrapolation near 10 MHz,
+       breaks the plan's rule that it stay under Y's corner and the fast
+       loop; the margins are of frozen states, not of the switched loop.
+     - moderate
+     - None yet; a track-to-hold ratio near 3 or a larger Ccmc is
+       proposed, with a long transient checked for period-two ripple.
+     - loop (each path's crossover); a long transient at ff_cold, not
+       built
+     - Open. The wake and step benches show no period-two ripple over 30
+       and 10 clocks.
+   * - L5
+     - The loop bench's common-mode to differential ratio rose from 0.011 to
+       0.029 to 0.06 to 0.18 V/V because its denominator, the residual
+       output common mode, fell about eightfold; the budget of 0.01 V/V is
+       no longer measured by it.
+     - moderate
+     - None yet; a bench that forces the output common mode and reads the
+       held differential is proposed.
+     - func with VCM moved, not built
+     - Open.
+   * - L6
+     - The fixed share's fast-range group is 2 fingers where the copying
+       rule gives 3, so the trim carries about one finger in the fast range.
+     - minor
+     - None; the trim covers it with CMC within 25 mV of VBN.
+     - loop (cmc_track_v)
+     - CMC 0.52 to 0.69 V (scratch runs).
+   * - L7
+     - With the sinks on VBN their Cgd couples the output common mode into
+       every tail through VBN, about 2 mV of signal-dependent held common
+       mode after a large step.
+     - minor
+     - None yet.
+     - step at ss_cold with VBN saved, not run
+     - Open.
+   * - L8
+     - Without Cb the falling output is not boosted in hold; the hold
+       recovery budget of 2.5 ns stays unmet.
+     - minor
+     - None; recorded.
+     - step (hold_recovery_ns)
+     - 15.6 to 22.9 ns (scratch runs), as before.
+   * - L9
+     - Wake at tt, ff_cold and ff_hot, the range deck, the slow-range supply
+       and the offset were not rerun before the review.
+     - moderate
+     - Rerun.
+     - wake, range, supply, offset
+     - The range deck and the wake bench were run at every corner in
+       scratch runs (0 bad samples); every row in the CI run named in the
+       README.

@@ -55,7 +55,7 @@ Xbias IBIAS FAST 0 0 VBN VFG VDD 0 righolt_bias
 Xfgate INP INN FBP FBN VCM VFG 0 VDD VDD FG1P FG1N FG2P FG2N FGCM FGREF VDD 0 righolt_fgate
 Xstage1 FG1P FG1N FG2P FG2N VBN FAST A B Y VDD 0 righolt_stage1
 Xstage2 A B Y PHI PHINO VDD VDD CMC VBN FAST OUTP OUTN VDD 0 righolt_stage2
-Xcmfb FGCM FGREF VBN FAST VDD OUTP OUTN A B CMC VDD 0 righolt_cmfb
+Xcmfb FGCM FGREF VBN FAST VDD PHI OUTP OUTN A B CMC VDD 0 righolt_cmfb
 Xclkgen CLK 0 PHI PHIB PHINO PHINOB HOLD CLKQ VDD 0 righolt_clkgen
 Cw_outp OUTP 0 30f
 Cw_outn OUTN 0 30f
@@ -130,7 +130,7 @@ Bg1p FG1P 0 v = v(vfg) + v(vd)/2
 Bg1n FG1N 0 v = v(vfg) - v(vd)/2
 Bg2 FG2 0 v = v(vfg)
 Xs1 FG1P FG1N FG2 FG2 VBN FAST A B Y VDD 0 righolt_stage1
-Xcm VFG VFG VBN FAST SEL OUTP OUTN A B CMC VDD 0 righolt_cmfb
+Xcm VFG VFG VBN FAST SEL 0 OUTP OUTN A B CMC VDD 0 righolt_cmfb
 Vop OUTP 0 0.9
 Von OUTN 0 0.9
 * A and B held on Y, so the sources carry the pair's differential current

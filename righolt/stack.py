@@ -88,7 +88,7 @@ Bg1n FG1N 0 v = v(vfg) - {swing}
 Bg2p FG2P 0 v = v(vfg) - {swing}
 Bg2n FG2N 0 v = v(vfg) + {swing}
 Xs1 FG1P FG1N FG2P FG2N VBN FAST A B Y VDD 0 righolt_stage1
-Xcm VFG VFG VBN FAST SEL OUTP OUTN A B CMC VDD 0 righolt_cmfb
+Xcm VFG VFG VBN FAST SEL 0 OUTP OUTN A B CMC VDD 0 righolt_cmfb
 Vop OUTP 0 0.9
 Von OUTN 0 0.9
 .control
