@@ -601,8 +601,7 @@ the held differential and Settling at ss_hot).
        in all.
      - step (settle_ns) at ss_hot and ss_cold
      - Missed at ss_hot: 48.4 ns (extracted; 39.9 ns on the schematic).
-       The next attempt needs a lead of the common-mode loop's own and a
-       higher output resistance of the output stage.
+       Met since the sink gates sit on VBN without the boost (J4).
    * - H3
      - The common-mode to differential gain is set at the output stage,
        where M7/M8 and the sinks sit at 0.65 and 1.15 V, not in the pairs;
@@ -686,7 +685,8 @@ Found while reading the wake deck's inner nodes on the extracted core
      - The sink gates sit on VBN and the boost is gone (design failures,
        attempt 11); the common-mode loop keeps its margin without a lead.
      - step at every corner; loop (cm_pm_deg)
-     - See the CI run named in the README.
+     - Met: 18.9 to 36.6 ns at every corner, common-mode margin 57.0
+       degrees or more (CI run of 0695e21).
 
 Review of the common-mode rework
 --------------------------------
@@ -732,7 +732,7 @@ scratch runs of attempt 11. Its findings are L1 to L9.
      - None yet; a band-pass boost without DC gain, reset with FGRST, is
        proposed.
      - step at ss_cold and ss_hot
-     - Open; cm_end 0.6 to 34.6 mV (scratch runs).
+     - Open; cm_end 0.7 to 34.6 mV (CI run of 0695e21).
    * - L4
      - The slow path's crossover in track, by extrapolation near 10 MHz,
        breaks the plan's rule that it stay under Y's corner and the fast
@@ -760,7 +760,7 @@ scratch runs of attempt 11. Its findings are L1 to L9.
      - minor
      - None; the trim covers it with CMC within 25 mV of VBN.
      - loop (cmc_track_v)
-     - CMC 0.52 to 0.69 V (scratch runs).
+     - CMC 0.524 to 0.688 V in track (CI run of 0695e21).
    * - L7
      - With the sinks on VBN their Cgd couples the output common mode into
        every tail through VBN, about 2 mV of signal-dependent held common
@@ -775,13 +775,13 @@ scratch runs of attempt 11. Its findings are L1 to L9.
      - minor
      - None; recorded.
      - step (hold_recovery_ns)
-     - 15.6 to 22.9 ns (scratch runs), as before.
+     - 15.6 to 22.9 ns (CI run of 0695e21), as before.
    * - L9
      - Wake at tt, ff_cold and ff_hot, the range deck, the slow-range supply
        and the offset were not rerun before the review.
      - moderate
      - Rerun.
      - wake, range, supply, offset
-     - The range deck and the wake bench were run at every corner in
-       scratch runs (0 bad samples); every row in the CI run named in the
-       README.
+     - Every row in the CI run of 0695e21: the wake rows met at every
+       corner (598.4 to 598.7 ns, no bad sample, both releases), the range
+       row met, slow-range supply 0.291 mA, offset sigma 14.5 and 10.6 mV.
