@@ -112,9 +112,9 @@ Findings
      - The model's noise is ``.noise`` of the whole closed tracking loop in
        track, with every device and resistor.
      - model (noise, stretch)
-     - Open. The estimate is 1126 uVrms at tt in the fast range and 797 to
-       1228 uVrms over the corners and ranges (model table of ``make
-       model`` on c4faf30), above the stretch row's 150 uV.
+     - Open. The estimate is 1134 uVrms at tt in the fast range and 787 to
+       1232 uVrms over the corners and ranges (model table of ``make
+       model`` on 3158f9c), above the stretch row's 150 uV.
    * - R9
      - The slow range halves the pairs' overdrive.
      - moderate, accepted

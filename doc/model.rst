@@ -135,13 +135,12 @@ Results
 -------
 
 The model's figures below come from the parameter table of ``make model``
-run on commit c4faf30, whose characterisation is unchanged since (extracted
-righolt_stage1, the other blocks as schematics), read with ``python3 -m righolt.model --mode MODE --corner
+run on commit 3158f9c (extracted righolt_stage1, the other blocks as
+schematics), read with ``python3 -m righolt.model --mode MODE --corner
 CORNER``. The transistor SFDR is the extracted core's in the CI run of
-db58eaa. The model bench run on c4faf30 at tt (``signoff sim
-signoff/righolt.toml model --corner tt``) gave 62.7 dBc from the model and
-63.2 dBc from its own transistor record, an sfdr_error_db of 0.52 dB against
-the specification's limit of 3 dB.
+3158f9c, whose model bench at tt gave 64.1 dBc from the model and 64.6 dBc
+from its own transistor record, an sfdr_error_db of 0.44 dB against the
+specification's limit of 3 dB.
 
 .. list-table::
    :header-rows: 1
@@ -157,104 +156,103 @@ the specification's limit of 3 dB.
      - Noise estimate (uVrms)
    * - tt
      - fast
-     - 40.3
-     - 35.4
+     - 40.6
+     - 39.2
      - 82.7
-     - 62.7
-     - 63.2
-     - -0.60
-     - 1126
+     - 64.1
+     - 64.6
+     - -0.58
+     - 1134
    * - ss_cold
      - fast
-     - 40.5
-     - 32.8
-     - 85.8
-     - 65.4
-     - 56.8
-     - -0.50
-     - 1004
+     - 40.7
+     - 36.1
+     - 86.4
+     - 66.6
+     - 58.8
+     - -0.49
+     - 1020
    * - ss_hot
      - fast
-     - 40.2
-     - 27.6
+     - 40.6
+     - 30.2
      - 81.7
-     - 62.6
-     - 61.9
-     - -0.51
-     - 1147
+     - 63.9
+     - 63.4
+     - -0.50
+     - 1150
    * - ff_cold
      - fast
-     - 40.1
-     - 45.1
-     - 83.1
-     - 62.8
-     - 63.4
-     - -0.74
-     - 1067
+     - 40.4
+     - 50.4
+     - 82.9
+     - 64.1
+     - 64.4
+     - -0.70
+     - 1078
    * - ff_hot
      - fast
-     - 39.3
-     - 37.2
-     - 78.7
-     - 63.8
-     - 64.8
-     - -0.85
-     - 1228
+     - 39.7
+     - 41.3
+     - 77.9
+     - 65.2
+     - 65.8
+     - -0.81
+     - 1232
    * - tt
      - slow
-     - 37.2
-     - 12.2
-     - 77.8
-     - 59.8
-     -
-     - -1.03
-     - 894
-   * - ss_cold
-     - slow
-     - 38.0
-     - 11.6
-     - 81.1
+     - 37.4
+     - 13.6
+     - 77.3
      - 60.3
      -
-     - -0.80
-     - 797
+     - -0.98
+     - 874
+   * - ss_cold
+     - slow
+     - 38.2
+     - 12.8
+     - 80.7
+     - 57.7
+     -
+     - -0.69
+     - 787
    * - ss_hot
      - slow
-     - 37.4
-     - 9.1
-     - 76.4
-     - 60.1
+     - 37.6
+     - 9.9
+     - 76.2
+     - 59.9
      -
-     - -0.89
-     - 898
+     - -0.86
+     - 870
    * - ff_cold
      - slow
-     - 36.9
-     - 15.6
-     - 78.1
-     - 58.2
+     - 37.1
+     - 17.5
+     - 77.3
+     - 58.7
      -
-     - -1.20
-     - 857
+     - -1.16
+     - 839
    * - ff_hot
      - slow
-     - 36.1
-     - 12.3
-     - 74.0
-     - 60.0
+     - 36.4
+     - 13.6
+     - 73.5
+     - 60.5
      -
-     - -1.33
-     - 975
+     - -1.29
+     - 942
 
 HD3 sets the model's SFDR at every corner, as it does on the transistors,
 and the held step of the hold phase is its largest part. The model meets the
-agreement row at tt, and lies within 1.0 dB of the transistors at ss_hot,
-ff_cold and ff_hot. At ss_cold it is 8.6 dB optimistic, because the
-transistors' SFDR there comes from the output common mode, which sits
-62 mV low after READY and turns into differential error, and the model is
-differential only. Every noise estimate is above the stretch row's 150 uV,
-as the plan's estimate near 500 uV already showed, and no noise figure comes
-from a transient.
+agreement row at tt, and lies within 1.4 dB of the transistors at ss_hot,
+ff_cold and ff_hot. At ss_cold it is 7.8 dB optimistic, because the
+transistors' SFDR there comes also from the output common mode, which
+turns into differential error, and the model is differential only. Every
+noise estimate is above the stretch row's 150 uV, as the plan's estimate
+near 500 uV already showed, and no noise figure comes from a transient.
 
 Planted fault
 -------------

@@ -52,7 +52,7 @@ gates and raises READY after power-down.
 Figures marked extracted come from the drawn first stage (righolt_stage1's
 extracted netlist) with every other block as a schematic; every bench of
 the sign-off takes it. The figures come from the sign-off run in CI of
-commit 647f924 (`.ci/run` on a clean clone with an empty HOME,
+commit 3158f9c (`.ci/run` on a clean clone with an empty HOME,
 2026-12-26). The worst value is over the five corners (tt, ss_cold,
 ss_hot, ff_cold, ff_hot) and both ranges where the row asks for them. Model
 figures come from the behavioural model (doc/model.rst), built at each
@@ -60,73 +60,75 @@ corner from fresh block simulations.
 
 The datasheet (`doc/datasheet.md`, `make datasheet`) gives every corner and
 range with its margin and the source of each figure; it was not regenerated
-from this run.
+for this circuit.
 
 | Row | Limit | tt | Worst and other corners | Status |
 |---|---|---|---|---|
-| SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 63.3 dBc | 56.8 dBc (ss_cold); 62.0 ss_hot, 63.3 ff_cold, 64.9 ff_hot | missed |
-| Settling of a 1 V step to 0.1% (extracted) | at most 45 ns | 38.3 ns | 48.7 ns (ss_hot); 40.3 ss_cold, 30.2 ff_cold, 44.9 ff_hot | missed |
-| Tracking-loop phase margin (extracted) | at least 55 deg | 64.3 deg | 61.7 deg (ff_hot, slow); 20 values up to 86.1 | met |
-| Common-mode loop phase margin (extracted) | at least 55 deg | 63.0 deg | 61.5 deg (ss_hot, fast); 30 values up to 108.8 | met |
-| Wake to a held output within 0.1% (extracted) | at most 1000 ns | 598.6 ns | 1298.7 ns (ss_cold); 598.7 ss_hot, 598.4 ff_cold, 598.5 ff_hot | missed |
-| Wake after 40 clocks of power-down (extracted, the wake bench's second release) | at most 1000 ns | 598.6 ns | 1298.7 ns (ss_cold); 598.4 to 598.7 elsewhere | missed |
-| Offset, 30 samples in each range (extracted) | 3 sigma at most 18 mV | fast: -41.0 to +55.7 mV (sigma 16.1); slow: -31.4 to +42.9 mV (sigma 12.4) | | missed |
-| Supply current, fast, 10 MHz | at most 2 mA | 1.393 mA | | met |
-| Supply current, slow, 2 MHz | at most 0.5 mA | 0.342 mA | | met |
-| Function at tt, fast (extracted) | at most 20 mV | 2.6 mV | | met |
-| Function, every corner, both ranges (extracted) | at most 20 mV | 2.6 fast, 6.5 slow | 8.5 mV (ss_cold, fast) | met |
-| Power-down current (stretch) | under 2 uA | | 0.201 uA (ff_hot) | met |
+| SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 64.6 dBc | 58.8 dBc (ss_cold); 63.4 ss_hot, 64.4 ff_cold, 65.8 ff_hot | missed |
+| Settling of a 1 V step to 0.1% (extracted) | at most 45 ns | 23.5 ns | 36.6 ns (ss_hot); 34.0 ss_cold, 18.9 ff_cold, 19.5 ff_hot | met |
+| Tracking-loop phase margin (extracted) | at least 55 deg | 62.7 deg | 60.9 deg (ff_hot, slow); 20 values up to 86.6 | met |
+| Common-mode loop phase margin (extracted) | at least 55 deg | 64.2 deg | 57.0 deg (ff_cold, fast, switch open); 30 values up to 109.5 | met |
+| Wake to a held output within 0.1% (extracted) | at most 1000 ns | 598.6 ns | 598.7 ns (ss_cold, ss_hot); 598.4 ff_cold, 598.5 ff_hot | met |
+| Wake after 40 clocks of power-down (extracted, the wake bench's second release) | at most 1000 ns | 598.6 ns | 598.7 ns (ss_cold, ss_hot); 598.4 to 598.5 elsewhere | met |
+| Offset, 30 samples in each range (extracted) | 3 sigma at most 18 mV | fast: -37.4 to +49.6 mV (sigma 14.5); slow: -27.1 to +36.4 mV (sigma 10.6) | | missed |
+| Supply current, fast, 10 MHz | at most 2 mA | 1.240 mA | | met |
+| Supply current, slow, 2 MHz | at most 0.5 mA | 0.291 mA | | met |
+| Function at tt, fast (extracted) | at most 20 mV | 2.8 mV | | met |
+| Function, every corner, both ranges (extracted) | at most 20 mV | 2.8 fast, 6.3 slow | 8.0 mV (ff_hot, slow) | met |
+| Power-down current (stretch) | under 2 uA | | 0.200 uA (ff_hot) | met |
 | First-stage stack margin over VDSAT (extracted) | at least 50 mV | 102.5 mV fast | 71.1 mV (ff_hot, fast); 10 values up to 237.2 | met |
 | Plate switch Ron C (schematic) | at most 0.1 ns | 0.040 ns | 0.089 ns (ss_cold) | met |
-| Samples marked valid by READY but more than 1 mV off | 0 | 0 | 6 (ss_cold), 0 elsewhere; the same after 40 clocks of power-down | missed |
+| Samples marked valid by READY but more than 1 mV off | 0 | 0 | 0 at every corner, after both releases | met |
 | Step settled within its track phase | 1 | 1 | 1 at every corner | met |
 | FAST changed while running | 0 samples | 0 | 0 at every corner | met |
-| Full-scale levels with 4 mismatch samples, slow | at most 20 mV | 24.8 to 32.1 mV | | missed |
-| Model SFDR against the transistors, fast, bin 7 (model) | at most 3 dB | 0.58 dB (model 62.7, transistors 63.3 dBc) | | met |
-| Integrated output noise (model estimate from .noise, stretch) | under 150 uV | 1126 uV | 1228 uV (ff_hot); 1004 to 1228 | missed |
+| Full-scale levels with 4 mismatch samples, slow | at most 20 mV | 22.7 to 26.1 mV | | missed |
+| Model SFDR against the transistors, fast, bin 7 (model) | at most 3 dB | 0.44 dB (model 64.1, transistors 64.6 dBc) | | met |
+| Integrated output noise (model estimate from .noise, stretch) | under 150 uV | 1134 uV | 1232 uV (ff_hot); 1020 to 1232 | missed |
 | Sequencer testbench, failed checks (RTL and mapped cells) | 0 | 0 | | met |
 | Sequencer reset test, unknown outputs (RTL and mapped cells) | 0 | 0 | | met |
 | Sequencer setup slack, routed, slow and fast Liberty, 5% derate | at least 0 | 27.51 ns | | met |
 | Sequencer hold slack, routed, slow and fast Liberty, 5% derate | at least 0 | 0.343 ns (fast Liberty) | | met |
 | Sequencer detailed-route violations | 0 | 0 | | met |
 
-Other figures of the same run. The wake bench's common-mode error after
-READY is 23 mV at tt, 31 mV at ss_hot, 26 and 22 mV at ff_cold and ff_hot
-and 62 mV at ss_cold (the same within 1.7 mV after its second release),
-and 54 to 78 mV on edge 4. The step bench's common-mode error at the end
-of track is 11 to 56 mV and its hold recovery 16.2 to 25.3 ns. HD3 sets the
-SFDR at every corner. The loop bench gives a loop gain T0 of 36.0 to
-40.4 dB, a common-mode to differential gain of 0.011 to 0.027 V/V and CMC
-at 0.53 to 0.66 V in track and hold.
+The wake bench's post step refuses a record whose held output still moves
+by more than 0.1 mV over the last ten ready samples of either release, so
+a wake figure is never read against an output that still creeps. Other
+figures of the same run: the wake bench's common-mode error after READY is
+28 mV at ss_cold, 45 mV at ss_hot, 53 mV at tt, 50 mV at ff_cold and 61 mV
+at ff_hot (the same after the second release), and 69 to 97 mV on edge 4.
+The step bench's common-mode error at the end of track is 0.7 to 34.6 mV
+and its hold recovery 15.6 to 22.9 ns. HD3 sets the SFDR at every corner.
+The loop bench gives a loop gain T0 of 36.2 to 40.6 dB and CMC at 0.52 to
+0.69 V in track and hold.
 
-The rebiased first stage closes its stack at every corner, so the function
-row is met everywhere and the SFDR is met at every corner but ss_cold.
-Settling at ss_hot is held by the sink gates' return through Rb, and the
-same coupling gives the common-mode loop its phase lead (design failures,
-Settling at ss_hot). The offset is worse than in the drawn circuit before
-it (sigma 9.14 and 5.70 mV), because the load pair now runs at a higher
-gm/I with half the area and carries the common-mode path's current as well,
-and the full-scale row is missed with it. The model agrees with the
-transistors at tt and finds the held step of the hold phase the largest
-part of HD3; at ss_cold it is 8.6 dB optimistic, because there the output
-common mode sets the SFDR and the model is differential only. Every missed
-row is listed in `signoff/pending`, and the design failures record each
-attempt.
+The common-mode control has no low-frequency boost, its slow path runs
+eight times its current in track phases, and the output sinks' gates sit
+on VBN (doc/architecture_changes.rst). This met settling and the wake rows
+at every corner and raised the SFDR at ss_cold by 2 dB. The output common
+mode still starts each wake-up 0.2 V low, because the wake-up tie holds the
+outputs at CMC, so after READY it is 28 to 61 mV off VCM, against the
+plan's 20 mV (design failures, Common mode at the wake-up). The offset is
+worse than in the drawn circuit before the rebias (sigma 9.14 and
+5.70 mV), because the load pair runs at a higher gm/I with half the area
+and carries the fast path's current as well, and the full-scale row is
+missed with it. Every missed row is listed in `signoff/pending`, and the
+design failures record each attempt.
 
 ## CI time
 
-The CI run of 647f924 passed (exit 0) in 21 minutes 46 s of wall time and
-145.8 CPU minutes (user and system, children included) on this machine's
-eight cores, within the plan's 200 CPU minutes and the specification's aim
-of 30 minutes; `.ci/run` prints both at its end. `signoff/righolt_core.toml`
-was signed off (DRC, LVS, extraction, the phase margin of 61.7 to 86.1
-degrees and the layout fault) and `signoff/righolt.toml` was open on the
-listed rows, its three planted faults caught; its spec rows took 1188 s of
-wall time and its faults 46 s.
+The CI run of 3158f9c passed (exit 0) in 26 minutes 24 s of wall time and
+156.8 CPU minutes (user and system, children included) on this machine's
+eight cores, while a `make model` of four parallel runs shared the machine;
+`.ci/run` prints both at its end. The CI run of 0695e21, the same circuit,
+took 18 minutes 36 s and 129.8 CPU minutes before it stopped on open-list
+rows that had been met. `signoff/righolt_core.toml` was signed off (DRC,
+LVS, extraction, the phase margin and the layout fault) and
+`signoff/righolt.toml` was open on the listed rows, its three planted
+faults caught; its spec rows took 1440 s of wall time and its faults 51 s.
 
 Each bench runs ngspice with one thread. `.ci/run` logs the CPU time of
 every ngspice run that it starts and prints it by bench; the table gives
-that log of the run above. The benches whose logic only releases the
+that log of the run of 3158f9c. The benches whose logic only releases the
 circuit (offset, fullscale, sfdr, step, func) run the sequencer's RTL in
 Icarus through `d_cosim`, with the flip-flops and gates that drive FGRST,
 OUTSEL and INSEL kept as transistors (`benches/seq_rtl.spice`); the wake,
@@ -135,25 +137,25 @@ runs are its block decks and its sfdr record at each corner.
 
 | Bench | Runs | CPU per run | CPU total |
 |---|---|---|---|
-| offset | 60 | 32 s | 32.1 min |
-| sfdr | 5 | 292 s | 24.3 min |
-| wake (both releases) | 5 | 285 s | 23.8 min |
-| range | 5 | 168 s | 14.0 min |
-| model | 26 | 30 s | 13.2 min |
-| func | 10 | 50 s | 8.3 min |
-| step | 5 | 88 s | 7.3 min |
-| supply | 2 | 131 s | 4.4 min |
-| loop | 10 | 22 s | 3.7 min |
-| loop, righolt_core | 10 | 19 s | 3.1 min |
-| fullscale | 4 | 28 s | 1.9 min |
-| pd | 1 | 52 s | 0.9 min |
-| planted faults (func, stack) | 21 | | 0.9 min |
-| stack | 20 | 1 s | 0.2 min |
+| offset | 60 | 34 s | 34.1 min |
+| sfdr | 5 | 246 s | 20.5 min |
+| wake (both releases) | 5 | 243 s | 20.2 min |
+| range | 5 | 233 s | 19.4 min |
+| model | 26 | 44 s | 19.3 min |
+| func | 10 | 51 s | 8.4 min |
+| step | 5 | 80 s | 6.7 min |
+| supply | 2 | 160 s | 5.3 min |
+| loop, righolt_core | 10 | 28 s | 4.6 min |
+| loop | 10 | 26 s | 4.3 min |
+| fullscale | 4 | 36 s | 2.4 min |
+| pd | 1 | 57 s | 1.0 min |
+| planted faults (func, stack) | 21 | | 1.0 min |
+| stack | 20 | 1 s | 0.3 min |
 | switch | 5 | under 1 s | 0.0 min |
-| all ngspice runs | 189 | | 138.2 min |
+| all ngspice runs | 189 | | 147.5 min |
 
-The rest of the 145.8 CPU minutes is the build, the sequencer's flow in
-OpenROAD, the unit tests and Icarus.
+The rest of the CPU time is the build, the sequencer's flow in OpenROAD,
+the unit tests and Icarus.
 
 ## Tools and commands
 
