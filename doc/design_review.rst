@@ -127,7 +127,8 @@ Findings
      - Each bench's CPU time is listed in the README.
      - CI log
      - 145.8 CPU minutes and 21 minutes 46 s on eight cores in the CI run of
-       647f924, planted faults included (0.9 CPU minutes of ngspice); each
+       647f924, and 140.4 CPU minutes and 20 minutes 40 s in that of
+       e33e8ca, planted faults included (0.9 CPU minutes of ngspice); each
        bench's CPU time is in the README.
    * - S1
      - With pseudo-resistors only to VFG the loops have no feedback at DC,

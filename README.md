@@ -53,7 +53,8 @@ Figures marked extracted come from the drawn first stage (righolt_stage1's
 extracted netlist) with every other block as a schematic; every bench of
 the sign-off takes it. The figures come from the sign-off run in CI of
 commit 3158f9c (`.ci/run` on a clean clone with an empty HOME,
-2026-12-26). The worst value is over the five corners (tt, ss_cold,
+2026-12-26), and the CI run of e33e8ca, which adds the model table and
+documents, gave the same values. The worst value is over the five corners (tt, ss_cold,
 ss_hot, ff_cold, ff_hot) and both ranges where the row asks for them. Model
 figures come from the behavioural model (doc/model.rst), built at each
 corner from fresh block simulations.
@@ -116,19 +117,19 @@ design failures record each attempt.
 
 ## CI time
 
-The CI run of 3158f9c passed (exit 0) in 26 minutes 24 s of wall time and
-156.8 CPU minutes (user and system, children included) on this machine's
-eight cores, while a `make model` of four parallel runs shared the machine;
-`.ci/run` prints both at its end. The CI run of 0695e21, the same circuit,
-took 18 minutes 36 s and 129.8 CPU minutes before it stopped on open-list
-rows that had been met. `signoff/righolt_core.toml` was signed off (DRC,
-LVS, extraction, the phase margin and the layout fault) and
-`signoff/righolt.toml` was open on the listed rows, its three planted
-faults caught; its spec rows took 1440 s of wall time and its faults 51 s.
+The CI run of e33e8ca passed (exit 0) in 20 minutes 40 s of wall time and
+140.4 CPU minutes (user and system, children included) on this machine's
+eight cores, with nothing else running; `.ci/run` prints both at its end.
+The run of 3158f9c took 26 minutes 24 s and 156.8 CPU minutes while a
+`make model` of four parallel runs shared the machine.
+`signoff/righolt_core.toml` was signed off (DRC, LVS, extraction, the
+phase margin and the layout fault) and `signoff/righolt.toml` was open on
+the listed rows, its three planted faults caught; its spec rows took
+1109 s of wall time and its faults 48 s.
 
 Each bench runs ngspice with one thread. `.ci/run` logs the CPU time of
 every ngspice run that it starts and prints it by bench; the table gives
-that log of the run of 3158f9c. The benches whose logic only releases the
+that log of the run of e33e8ca. The benches whose logic only releases the
 circuit (offset, fullscale, sfdr, step, func) run the sequencer's RTL in
 Icarus through `d_cosim`, with the flip-flops and gates that drive FGRST,
 OUTSEL and INSEL kept as transistors (`benches/seq_rtl.spice`); the wake,
@@ -137,22 +138,22 @@ runs are its block decks and its sfdr record at each corner.
 
 | Bench | Runs | CPU per run | CPU total |
 |---|---|---|---|
-| offset | 60 | 34 s | 34.1 min |
-| sfdr | 5 | 246 s | 20.5 min |
-| wake (both releases) | 5 | 243 s | 20.2 min |
-| range | 5 | 233 s | 19.4 min |
-| model | 26 | 44 s | 19.3 min |
-| func | 10 | 51 s | 8.4 min |
-| step | 5 | 80 s | 6.7 min |
-| supply | 2 | 160 s | 5.3 min |
-| loop, righolt_core | 10 | 28 s | 4.6 min |
+| offset | 60 | 31 s | 30.7 min |
+| sfdr | 5 | 229 s | 19.1 min |
+| model | 26 | 41 s | 17.8 min |
+| wake (both releases) | 5 | 206 s | 17.2 min |
+| range | 5 | 200 s | 16.6 min |
+| func | 10 | 50 s | 8.3 min |
+| step | 5 | 70 s | 5.8 min |
+| supply | 2 | 141 s | 4.7 min |
 | loop | 10 | 26 s | 4.3 min |
-| fullscale | 4 | 36 s | 2.4 min |
-| pd | 1 | 57 s | 1.0 min |
-| planted faults (func, stack) | 21 | | 1.0 min |
-| stack | 20 | 1 s | 0.3 min |
+| loop, righolt_core | 10 | 25 s | 4.2 min |
+| fullscale | 4 | 28 s | 1.9 min |
+| pd | 1 | 56 s | 0.9 min |
+| planted faults (func, stack) | 21 | | 0.9 min |
+| stack | 20 | 1 s | 0.2 min |
 | switch | 5 | under 1 s | 0.0 min |
-| all ngspice runs | 189 | | 147.5 min |
+| all ngspice runs | 189 | | 132.7 min |
 
 The rest of the CPU time is the build, the sequencer's flow in OpenROAD,
 the unit tests and Icarus.
