@@ -59,9 +59,9 @@ ss_hot, ff_cold, ff_hot) and both ranges where the row asks for them. Model
 figures come from the behavioural model (doc/model.rst), built at each
 corner from fresh block simulations.
 
-The datasheet (`doc/datasheet.md`, `make datasheet`) gives every corner and
-range with its margin and the source of each figure; it was not regenerated
-for this circuit.
+The datasheet (`doc/datasheet.md`, `make datasheet`, here from the sign-off
+run of e33e8ca and its own runs on 0bd6c26) gives every corner and range
+with its margin and the source of each figure.
 
 | Row | Limit | tt | Worst and other corners | Status |
 |---|---|---|---|---|
