@@ -40,10 +40,10 @@ Xm8 OUTN GN VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=24 ad=52.2 as=52.2 pd
 
 * sinks on VBN itself: a coupling of their gates to GP gave the common-mode
 * loop a lead but left a doublet that stretched settling at ss_hot
-* fixed share in W 12 L 2 sink fingers: three quarters of M5's 32 tail
-* fingers and 4 + 4 fast-path fingers, less the 5 of the trim share and 2
-* for M7's lower VSD and the tails' lower VDS against their references; the
-* fast-range group is 2 fingers, not 3, for the same reason
+* fixed share in W 12 L 2 sink fingers: the 23 that balanced M5's current
+* with the boost's 4 fingers on it (loop bench), less the 3 that copied
+* them; the fast-range group is 2 fingers, not 3, because of M7's lower VSD
+* and the tails' lower VDS against their references
 Xm9b OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=2 nf=20 ad=34.8 as=34.8 pd=248.8 ps=248.8
 Xm9f OUTP VBN S9F VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=26.96 ps=26.96
 Xs9f S9F FAST VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

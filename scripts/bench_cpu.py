@@ -70,16 +70,17 @@ def watch(args):
 def bench_of(cwd):
     """The configuration and bench of a sign-off run folder, such as righolt/spec/offset/tt_fast_1.0_sample_6."""
     parts = Path(cwd).parts
-    if "faults" in parts and "spec" in parts:
+    if "spec" not in parts:
+        return f"elsewhere {cwd}"
+    index = len(parts) - 1 - parts[::-1].index("spec")
+    if index + 1 == len(parts):
+        return f"elsewhere {cwd}"
+    if "faults" in parts:
         # a planted fault runs in righolt/faults/NAME/run/spec/BENCH/...
-        at, index = parts.index("faults"), len(parts) - 1 - parts[::-1].index("spec")
-        if 0 < at < len(parts) - 2 and index + 1 < len(parts):
+        at = parts.index("faults")
+        if 0 < at < len(parts) - 2:
             return f"{parts[at - 1]} fault {parts[at + 1]} {parts[index + 1]}"
-    if "spec" in parts:
-        index = len(parts) - 1 - parts[::-1].index("spec")
-        if index + 1 < len(parts):
-            return f"{parts[index - 1]} {parts[index + 1]}"
-    return f"elsewhere {cwd}"
+    return f"{parts[index - 1]} {parts[index + 1]}"
 
 
 def report(args):
