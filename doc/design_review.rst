@@ -688,6 +688,14 @@ Found while reading the wake deck's inner nodes on the extracted core
      - step at every corner; loop (cm_pm_deg)
      - Met: 18.9 to 36.6 ns at every corner, common-mode margin 57.0
        degrees or more (CI run of 0695e21).
+   * - J5
+     - With a full-scale input READY marks held samples over 1 mV off at
+       ss_cold, after a release or a FAST change.
+     - moderate
+     - None in the circuit. Documents state READY's count and the benches'
+       +0.5 V.
+     - wake, range
+     - Open.
 
 Review of the common-mode rework
 --------------------------------

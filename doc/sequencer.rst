@@ -21,7 +21,7 @@ fast    in         range select, asynchronous, resynchronised inside
 fgrst   out        floating-gate reset, high during PD and the first counts
 outsel  out        output plates on the outputs (low ties them to VCM)
 insel   out        input plates on the inputs (low ties them to VCM)
-ready   out        the held output is valid
+ready   out        fixed count of CLKQ edges, does not wait for the output
 ======  =========  ==========================================================
 
 Registers

@@ -267,6 +267,20 @@ def unit_of(row):
     return f" {row['unit']}" if row.get("unit") else ""
 
 
+# the locked rows say "within 0.1%" without saying of what, and their
+# benches hold one input level and one step direction
+READING = {
+    "settling": "1 mV, which is 0.1% of 1 V, from the held value, timed from PHI's rise "
+                "on the step bench's rising step from -0.5 V to +0.5 V differential",
+    "wake": "1 mV, which is 0.1% of 1 V, from the settled held value, with +0.5 V differential at the input",
+}
+
+
+def about_text(row):
+    reading = READING.get(row["name"])
+    return f"{row['about']} ({reading})" if reading else row["about"]
+
+
 def summary_table(results):
     lines = [
         "| Row | Limit | Worst figure | Where | Margin | Status | Source |",
@@ -275,11 +289,11 @@ def summary_table(results):
     for result in results:
         row = result["row"]
         if result["worst"] is None:
-            lines.append(f"| {row['about']} | {limit_text(row)} | not measured ({result['reason']}) | | | {status(result)} | |")
+            lines.append(f"| {about_text(row)} | {limit_text(row)} | not measured ({result['reason']}) | | | {status(result)} | |")
             continue
         sources = sorted(set(line["source"] for line in result["lines"]))
         lines.append(
-            f"| {row['about']} | {limit_text(row)} | {number(result['worst']['value'])}{unit_of(row)} "
+            f"| {about_text(row)} | {limit_text(row)} | {number(result['worst']['value'])}{unit_of(row)} "
             f"| {where_text(result['worst']['where'])} | {signed(result['margin'])}{unit_of(row)} | {status(result)} "
             f"| {'; '.join(sources)} |"
         )
@@ -625,6 +639,7 @@ def build(args):
         "",
         *summary_table(results),
         "",
+        *reading_text(),
         "### Every corner and range",
         "",
         "Where one run prints a figure more than once, every value is listed and the worst sets the margin. "
@@ -692,15 +707,18 @@ def build(args):
         "",
         "### Step response",
         "",
-        f"The differential output for the 1 V step of the step bench at tt (sign-off run of {commit}, "
-        f"{source_text(run, 'step', 'tt')}). The band is 1 mV either side of the held value.",
+        "The differential output for the rising 1 V step of the step bench (-0.5 V to +0.5 V differential) "
+        f"at tt (sign-off run of {commit}, {source_text(run, 'step', 'tt')}). "
+        "The band is 1 mV either side of the held value.",
         "",
         f"![Step response at tt]({step})",
         "",
         "### Wake-up",
         "",
         f"The next stage's differential sample, the output common mode and READY after the release of PD "
-        f"in the wake bench at tt (sign-off run of {commit}, {source_text(run, 'wake', 'tt')}).",
+        f"in the wake bench at tt, with +0.5 V differential at the input (sign-off run of {commit}, "
+        f"{source_text(run, 'wake', 'tt')}). "
+        "The dashed line marks the wake figure, from which the held output stays within 1 mV of its settled value.",
         "",
         f"![Wake-up at tt]({wake})",
         "",
@@ -721,6 +739,25 @@ def build(args):
         "",
     ]
     out.write_text("\n".join(text))
+
+
+def reading_text():
+    return [
+        "A falling step, which the step bench does not run, settles more slowly at the hot corners "
+        "and comes close to the 45 ns limit with ss devices at 1.9 V and 85 C. No run here gives its figure.",
+        "",
+        "The wake figure is the end of the first hold phase that READY marks and after which every held sample "
+        "stays within 1 mV of the settled value, so it never comes before READY. "
+        "With a full-scale input READY marks held samples more than 1 mV off at ss_cold, "
+        "after the first release and after FAST is lowered with the clock at 2 MHz and raised again "
+        "with it at 10 MHz, and with ff devices at 1.7 V and 85 C. "
+        "This error follows the output common mode after READY and grows with the input level. "
+        "At ss_cold with a full-scale input the held output also enters the 1 mV band only after READY, "
+        "so the wake time there is longer than the wake row gives. "
+        "Only the fullscale bench wakes the IP with a full-scale input, in the slow range and against 20 mV, "
+        "so no run here gives these cases a figure.",
+        "",
+    ]
 
 
 def source_paragraph(results, values):

@@ -108,6 +108,15 @@ def test_where_names_corner_range_and_sample():
     assert datasheet.where_text("tt fast=1, 3sigma of 30 samples") == "tt, fast, 3 sigma of 30 samples"
 
 
+def test_summary_gives_the_band_of_the_wake_and_settling_rows():
+    wake = {"name": "wake", "about": "Wake within 0.1%"}
+    settling = {"name": "settling", "about": "Step within 0.1%"}
+    assert datasheet.about_text(wake).startswith("Wake within 0.1% (1 mV, ")
+    assert "+0.5 V differential at the input" in datasheet.about_text(wake)
+    assert "rising step from -0.5 V to +0.5 V" in datasheet.about_text(settling)
+    assert datasheet.about_text(SFDR) == "SFDR"
+
+
 def test_run_folder_that_is_missing_fails():
     with pytest.raises(datasheet.Failure, match="no run folder"):
         datasheet.run_folders(CASES / "sheet_run", "sfdr", "ff_hot")

@@ -45,7 +45,7 @@ gates and raises READY after power-down.
 | FAST | digital in | 1 selects the fast range |
 | PD | digital in | 1 powers down; must be 1 while VDD ramps |
 | HOLD | digital out | hold phase for the next stage, at most 100 fF of load |
-| READY | digital out | 1 once the held output is valid after release |
+| READY | digital out | rises on a fixed count of clock edges (the sixth rising CLK edge after PD falls, the ninth after FAST changes) and does not wait for the held output |
 
 ## Results
 
@@ -66,11 +66,11 @@ with its margin and the source of each figure.
 | Row | Limit | tt | Worst and other corners | Status |
 |---|---|---|---|---|
 | SFDR, fast, bin 7 of 64 (extracted) | at least 60 dBc | 64.6 dBc | 58.8 dBc (ss_cold); 63.4 ss_hot, 64.4 ff_cold, 65.8 ff_hot | missed |
-| Settling of a 1 V step to 0.1% (extracted) | at most 45 ns | 23.5 ns | 36.6 ns (ss_hot); 34.0 ss_cold, 18.9 ff_cold, 19.5 ff_hot | met |
+| Settling of the rising 1 V step (-0.5 to +0.5 V) from PHI's rise to within 1 mV (0.1% of 1 V) of the held value (extracted) | at most 45 ns | 23.5 ns | 36.6 ns (ss_hot); 34.0 ss_cold, 18.9 ff_cold, 19.5 ff_hot | met |
 | Tracking-loop phase margin (extracted) | at least 55 deg | 62.7 deg | 60.9 deg (ff_hot, slow); 20 values up to 86.6 | met |
 | Common-mode loop phase margin (extracted) | at least 55 deg | 64.2 deg | 57.0 deg (ff_cold, fast, switch open); 30 values up to 109.5 | met |
-| Wake to a held output within 0.1% (extracted) | at most 1000 ns | 598.6 ns | 598.7 ns (ss_cold, ss_hot); 598.4 ff_cold, 598.5 ff_hot | met |
-| Wake after 40 clocks of power-down (extracted, the wake bench's second release) | at most 1000 ns | 598.6 ns | 598.7 ns (ss_cold, ss_hot); 598.4 to 598.5 elsewhere | met |
+| Wake to a held output within 1 mV (0.1% of 1 V) of the settled held value, +0.5 V input (extracted) | at most 1000 ns | 598.6 ns | 598.7 ns (ss_cold, ss_hot); 598.4 ff_cold, 598.5 ff_hot | met |
+| Wake after 40 clocks of power-down, +0.5 V input (extracted, the wake bench's second release) | at most 1000 ns | 598.6 ns | 598.7 ns (ss_cold, ss_hot); 598.4 to 598.5 elsewhere | met |
 | Offset, 30 samples in each range (extracted) | 3 sigma at most 18 mV | fast: -37.4 to +49.6 mV (sigma 14.5); slow: -27.1 to +36.4 mV (sigma 10.6) | | missed |
 | Supply current, fast, 10 MHz | at most 2 mA | 1.240 mA | | met |
 | Supply current, slow, 2 MHz | at most 0.5 mA | 0.291 mA | | met |
@@ -79,9 +79,9 @@ with its margin and the source of each figure.
 | Power-down current (stretch) | under 2 uA | | 0.200 uA (ff_hot) | met |
 | First-stage stack margin over VDSAT (extracted) | at least 50 mV | 102.5 mV fast | 71.1 mV (ff_hot, fast); 10 values up to 237.2 | met |
 | Plate switch Ron C (schematic) | at most 0.1 ns | 0.040 ns | 0.089 ns (ss_cold) | met |
-| Samples marked valid by READY but more than 1 mV off | 0 | 0 | 0 at every corner, after both releases | met |
+| Samples marked valid by READY but more than 1 mV off, +0.5 V input | 0 | 0 | 0 at every corner, after both releases | met |
 | Step settled within its track phase | 1 | 1 | 1 at every corner | met |
-| FAST changed while running | 0 samples | 0 | 0 at every corner | met |
+| FAST changed while running, samples marked valid by READY but more than 1 mV off, +0.5 V input, 10 MHz clock | 0 samples | 0 | 0 at every corner | met |
 | Full-scale levels with 4 mismatch samples, slow | at most 20 mV | 22.7 to 26.1 mV | | missed |
 | Model SFDR against the transistors, fast, bin 7 (model) | at most 3 dB | 0.44 dB (model 64.1, transistors 64.6 dBc) | | met |
 | Integrated output noise (model estimate from .noise, stretch) | under 150 uV | 1134 uV | 1232 uV (ff_hot); 1020 to 1232 | missed |
@@ -90,6 +90,23 @@ with its margin and the source of each figure.
 | Sequencer setup slack, routed, slow and fast Liberty, 5% derate | at least 0 | 27.51 ns | | met |
 | Sequencer hold slack, routed, slow and fast Liberty, 5% derate | at least 0 | 0.343 ns (fast Liberty) | | met |
 | Sequencer detailed-route violations | 0 | 0 | | met |
+
+A falling step, which the step bench does not run, settles more slowly at
+the hot corners and comes close to the 45 ns limit with ss devices at
+1.9 V and 85 C. No run here gives its figure.
+
+The wake figure is the end of the first hold phase that READY marks and
+after which every held sample stays within 1 mV of the settled value, so
+it never comes before READY. With +0.5 V it is the first sample that READY
+marks, at every corner. With a full-scale input READY marks held samples
+more than 1 mV off at ss_cold, after the first release and after FAST is
+lowered with the clock at 2 MHz and raised again with it at 10 MHz, and
+with ff devices at 1.7 V and 85 C. This error follows the output common
+mode after READY (below) and grows with the input level. At ss_cold with a
+full-scale input the held output also enters the 1 mV band only after
+READY, so the wake time there is longer than the wake rows give. Only the
+fullscale bench wakes the IP with a full-scale input, in the slow range
+and against 20 mV, so no run here gives these cases a figure.
 
 The wake bench's post step refuses a record whose held output still moves
 by more than 0.1 mV over the last ten ready samples of either release, so

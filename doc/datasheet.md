@@ -16,7 +16,7 @@ Righolt is a fully differential track-and-hold for the front of a 10-bit convert
 | FAST | digital in | 1 selects the fast range |
 | PD | digital in | 1 powers down; must be 1 while VDD ramps |
 | HOLD | digital out | hold phase for the next stage, at most 100 fF of load |
-| READY | digital out | 1 once the held output is valid after release |
+| READY | digital out | rises on a fixed count of clock edges (the sixth rising CLK edge after PD falls, the ninth after FAST changes) and does not wait for the held output |
 
 ## Performance
 
@@ -31,9 +31,9 @@ The margin is the distance to the nearer limit, positive when the figure meets i
 | Row | Limit | Worst figure | Where | Margin | Status | Source |
 |---|---|---|---|---|---|---|
 | SFDR, fast mode, 10 MHz clock, 1.6 Vpp differential at bin 7 of a 64-sample coherent record, extracted core | at least 60 dBc | 58.8 dBc | ss_cold | -1.199 dBc | missed | extracted righolt_stage1 |
-| Held output within 0.1% of a 1 V differential step, fast mode, extracted core | at most 45 ns | 36.65 ns | ss_hot | +8.355 ns | met | extracted righolt_stage1 |
+| Held output within 0.1% of a 1 V differential step, fast mode, extracted core (1 mV, which is 0.1% of 1 V, from the held value, timed from PHI's rise on the step bench's rising step from -0.5 V to +0.5 V differential) | at most 45 ns | 36.65 ns | ss_hot | +8.355 ns | met | extracted righolt_stage1 |
 | Tracking-loop phase margin, both modes, extracted core | at least 55 deg | 60.89 deg | ff_hot, slow | +5.891 deg | met | extracted righolt_stage1 |
-| Power-down release to a held output within 0.1%, fast mode, transistors | at most 1000 ns | 598.7 ns | ss_hot | +401.3 ns | met | extracted righolt_stage1 |
+| Power-down release to a held output within 0.1%, fast mode, transistors (1 mV, which is 0.1% of 1 V, from the settled held value, with +0.5 V differential at the input) | at most 1000 ns | 598.7 ns | ss_hot | +401.3 ns | met | extracted righolt_stage1 |
 | Differential output offset with pedestal, untrimmed, 3 sigma of fixed-seed mismatch, both ranges | -18 to 18 mV (3 sigma) | 49.61 mV | tt, fast, 3 sigma of 30 samples | -31.61 mV | missed | extracted righolt_stage1 |
 | Supply current, fast mode at 10 MHz, clock generator and sequencer included | at most 2 mA | 1.24 mA | tt, fast | +0.76 mA | met | extracted righolt_stage1 |
 | Supply current, slow mode at 2 MHz, clock generator and sequencer included | at most 0.5 mA | 0.2914 mA | tt, slow | +0.2086 mA | met | extracted righolt_stage1 |
@@ -49,13 +49,17 @@ The margin is the distance to the nearer limit, positive when the figure meets i
 | Power-down supply current with the clock running | at most 2 uA | 0.1998 uA | ff_hot | +1.8 uA | met (stretch) | extracted righolt_stage1 |
 | Integrated differential output noise, model estimate from .noise | at most 150 uV | 1232 uV | ff_hot | -1082 uV | missed (stretch) | model |
 | Smallest drain-source margin over VDSAT of every nfet at A or B and every tail sink, gates at the full-scale pattern, DC operating point | at least 50 mV | 71.1 mV | ff_hot, fast | +21.1 mV | met | extracted righolt_stage1 |
-| Held samples marked valid by READY after the first release of the wake bench that lie more than 1 mV from the settled value | at most 0 | 0 | tt | +0 | met | extracted righolt_stage1 |
-| Wake-up time after a power-down of 40 clocks that follows a completed wake-up, as the wake row | at most 1000 ns | 598.7 ns | ss_hot | +401.3 ns | met | extracted righolt_stage1 |
-| Held samples marked valid by READY after the second release of the wake bench that lie more than 1 mV from the settled value | at most 0 | 0 | tt | +0 | met | extracted righolt_stage1 |
+| Held samples marked valid by READY after the first release of the wake bench, +0.5 V differential at the input, that lie more than 1 mV from the settled value | at most 0 | 0 | tt | +0 | met | extracted righolt_stage1 |
+| Wake-up time after a power-down of 40 clocks that follows a completed wake-up, +0.5 V differential at the input, as the wake row | at most 1000 ns | 598.7 ns | ss_hot | +401.3 ns | met | extracted righolt_stage1 |
+| Held samples marked valid by READY after the second release of the wake bench, +0.5 V differential at the input, that lie more than 1 mV from the settled value | at most 0 | 0 | tt | +0 | met | extracted righolt_stage1 |
 | The step settles within its long track phase, so settle_ns is a settling time and not the phase length | at least 1 | 1 | tt | +0 | met | extracted righolt_stage1 |
-| Held samples marked valid by READY after FAST is lowered and raised again while running, more than 1 mV from the level of their range | at most 0 | 0 | tt | +0 | met | extracted righolt_stage1 |
+| Held samples marked valid by READY after FAST is lowered and raised again while running with a 10 MHz clock and +0.5 V differential at the input, more than 1 mV from the level of their range | at most 0 | 0 | tt | +0 | met | extracted righolt_stage1 |
 | Whole circuit from power-down release in the slow range at 2 MHz, +0.8 V then -0.8 V differential, worst held sample marked valid by READY, every mismatch sample | at most 20 mV | 26.14 mV | tt, sample 4 | -6.145 mV | missed | extracted righolt_stage1 |
 | Ron C of a closed plate switch, worst over 0.5 to 1.3 V, with the divider load of an output plate and both switches on the plate | at most 0.1 ns | 0.08868 ns | ss_cold | +0.01132 ns | met | schematic |
+
+A falling step, which the step bench does not run, settles more slowly at the hot corners and comes close to the 45 ns limit with ss devices at 1.9 V and 85 C. No run here gives its figure.
+
+The wake figure is the end of the first hold phase that READY marks and after which every held sample stays within 1 mV of the settled value, so it never comes before READY. With a full-scale input READY marks held samples more than 1 mV off at ss_cold, after the first release and after FAST is lowered with the clock at 2 MHz and raised again with it at 10 MHz, and with ff devices at 1.7 V and 85 C. This error follows the output common mode after READY and grows with the input level. At ss_cold with a full-scale input the held output also enters the 1 mV band only after READY, so the wake time there is longer than the wake row gives. Only the fullscale bench wakes the IP with a full-scale input, in the slow range and against 20 mV, so no run here gives these cases a figure.
 
 ### Every corner and range
 
@@ -209,13 +213,13 @@ The last 64 held samples marked valid by READY in the sfdr run at tt (sign-off r
 
 ### Step response
 
-The differential output for the 1 V step of the step bench at tt (sign-off run of e33e8ca, righolt_stage1 extracted). The band is 1 mV either side of the held value.
+The differential output for the rising 1 V step of the step bench (-0.5 V to +0.5 V differential) at tt (sign-off run of e33e8ca, righolt_stage1 extracted). The band is 1 mV either side of the held value.
 
 ![Step response at tt](datasheet_step.png)
 
 ### Wake-up
 
-The next stage's differential sample, the output common mode and READY after the release of PD in the wake bench at tt (sign-off run of e33e8ca, righolt_stage1 extracted).
+The next stage's differential sample, the output common mode and READY after the release of PD in the wake bench at tt, with +0.5 V differential at the input (sign-off run of e33e8ca, righolt_stage1 extracted). The dashed line marks the wake figure, from which the held output stays within 1 mV of its settled value.
 
 ![Wake-up at tt](datasheet_wake.png)
 
